@@ -1,0 +1,166 @@
+=============
+Design review
+=============
+
+The plan of the square-root extractor was reviewed before design work began,
+against the requirements (the architecture, section Specification) for ordinary
+operation, for limits, errors and mode changes, and for the current, area and
+time budgets. Every finding was shown with a failing case in numbers, mostly
+from operating points on the kit's models with ideal sources around the part
+under study. The plan now carries a fix for each finding and no requirement was
+eased. The findings are listed below in the order they were raised. The last
+column names the test or signoff row that covers each one or, where the part is
+not built yet, the open row of the pending list that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The offset LSB moved with the supply and with IREF, and the benches
+       fed an ideal IREF, so CI could not see it.
+     - A plain 0.5/20 PMOS unit moved 3.1 % between 4.5 V and 5.5 V at ss,
+       which gave a step of 0.10005 uA at ss_5v5 against the 0.1 uA limit.
+       With IREF 2 % low the half span fell to 1.488 uA, under the 1.5 uA
+       limit.
+     - high
+     - Every stage from IREF down to the LSB is cascoded, and so is every
+       unit. The LSB is set to 0.0978 uA, and the extreme corners carry IREF
+       at plus and minus 0.5 % through the corner parameter ``iref`` (the
+       architecture, section Bias and the reference current).
+     - ``sqrt_extractor:spec:offset_trim_step`` and
+       ``sqrt_extractor:spec:offset_trim_range`` at the five corners with
+       ``iref``
+   * - The step row ran only at the corners, where the DAC has no mismatch.
+     - The 15-to-16 step of a binary DAC has a sigma of sqrt(31) units. With
+       a unit sigma of 1.4 %, 85 % of the dies failed the step or the range
+       row.
+     - high
+     - The offset DAC is unary, with 31 cascoded units in strong inversion and
+       a unit sigma of at most 0.5 % (the architecture, section Signal path).
+     - ``sqrt_extractor:spec:offset_trim_step_mc`` and
+       ``sqrt_extractor:spec:offset_trim_range_mc`` over 40 samples
+   * - The calibration did not say what happens past the ends of a DAC, and
+       the M13 fault could not be drawn.
+     - M13 at 1/3 needs I4 = 9.35 uA (gain code -12.5), and a dropped I5
+       needs offset code 66.5. A calibration that stops with an error there
+       turns the fault into a crash, which signoff does not count as a catch.
+       A third of a 4-unit M7 is 4/3 of a unit.
+     - high
+     - Codes are held at their limits, printed and judged by their figures.
+       M6 and M7 have 12 units and M13 has 3, so the fault is 4 units (the
+       architecture, sections Signal path and Calibration).
+     - ``open:calibration`` with its unit tests at both limits of each DAC,
+       ``sqrt_extractor:faults:m13_one_third`` and
+       ``sqrt_extractor:faults:no_i5``
+   * - The I4 source and sink were copied at the wrong drain voltages.
+     - The sink's drain sat at 0.95 V against 1.4 V on its diode, which put
+       0.27 to 0.53 uA into M14 at vin = 0.1 V (15 to 30 % of the input).
+       ss_5v5 then needed I4 of 24.2 to 25.3 uA, above the old 24 uA top of
+       the gain DAC, and ff needed 15.8 uA, below its 16 uA bottom.
+     - high
+     - I4 and its sink are cascoded x4 copies of one trimmed quarter-scale
+       current, with at least 12 um2 of gate per unit. M7's drain is held at
+       M6's, and the gain range is now 14.0 to 24.5 uA in 0.7 uA steps.
+     - ``sqrt_extractor:spec:transfer_error`` at ss_5v5 and ff_5v5, and the
+       gain code that ``open:calibration`` prints
+   * - The supply estimate was too low.
+     - The estimate used i_in = 50 uA and counted I4 once. At ff_5v5 R is
+       42.5 kOhm, i_in is 58.8 uA and M7 carries 60.4 uA. With a diode for
+       the trimmed I4 and its source and sink copies, the total reached 235
+       to 255 uA against the 250 uA limit.
+     - high
+     - The trimmed current is made at quarter scale and mirrored up x4, and
+       its quarter copy serves as I5. OTA and bias take at most 40 uA, and
+       the budget is made at ff_5v5 with low R (about 198 uA).
+     - ``sqrt_extractor:spec:supply_current`` at every corner
+   * - ngspice does not apply tc1 and tc2 of res_xhigh_po.
+     - The kit writes the resistor body as a voltage-dependent expression, so
+       it reads 51.74 kOhm at -40 C, 27 C and 125 C alike and the temperature
+       row and the crossings would look better than they are. With the kit's
+       coefficients the fast-hot crossing needs I4 of 13.5 uA and slow-cold
+       needs 27.2 uA, both outside the gain range.
+     - medium
+     - Every run away from 27 C scales the sheet resistance by the kit's tc1
+       and tc2 explicitly. The crossings that run out of gain range are
+       listed.
+     - ``open:study:crossings`` and the stretch row
+       ``sqrt_extractor:spec:temperature_error``
+   * - The plan claimed a zero output for vin at or below zero.
+     - I16 collapses while I5 stays, so IOUT sources about 5 uA. The sunk
+       output lies between -5 uA and +0.6 uA for a 1 % mismatch between the
+       I4 source and sink, and in the modulator the plate rises to the PMOS
+       compliance.
+     - medium
+     - The claim is corrected. The modulator must read code 0 there and
+       recover within one decimation window after vin returns to 0.1 V (the
+       architecture, section Modulator).
+     - ``open:cell:dsm1``, whose bench keeps vin = 0 V and -0.2 V as cases
+   * - A single pass of the calibration missed the gain code and left the
+       gain residue at one end of the range.
+     - At ss_4v5 the predicted code 11 gave 0.97 % against 0.45 % at code 12,
+       because the cell's gain moves with I4. Setting the offset from the
+       intercept put the whole residue at the top of the range (1.57 % at tt
+       against 0.63 % when centred).
+     - medium
+     - The calibration tries the predicted gain code and both neighbours,
+       then sets the offset code that centres the error while the residual
+       offset stays inside its row.
+     - ``sqrt_extractor:spec:transfer_error``, and ``open:calibration`` with
+       its unit tests of the code choice
+   * - Loading the kit's library through ``.lib`` made the calibrations too
+       slow for CI.
+     - ``.lib sky130.lib.spice`` takes ngspice 6 to 8 s to load. Three starts
+       for each of 45 calibrations, plus the two spec faults, came to about
+       57 minutes of CPU before DRC, LVS and the modulator. Through direct
+       includes a 15-point deck ran in 0.64 s against 6.2 s.
+     - medium
+     - Every deck loads the models through signoff's header or the same
+       direct includes. A calibration starts at most two ngspice processes
+       with alterparam and reset inside each, and sign-off runs once in CI.
+     - Every deck that loads models through signoff's header (the ``core``
+       bench does), and the stage times that ``.ci/run`` prints
+   * - LVS catches a mirror-drain short only where it joins two nets.
+     - A short from drain to gate on the diode M6 joins nothing new and passes
+       LVS.
+     - medium
+     - The planted short joins M7's drain to M13's drain.
+     - ``sqrt_extractor:faults:mirror_drain_short``
+   * - Mismatch draws depend on the order of the netlist.
+     - One extra kit instance ahead of the device under test moved a resistor
+       by 0.66 % at seed 7.
+     - medium
+     - Every ngspice run of a sample uses the same netlist in the same order.
+     - ``open:calibration``, whose unit test runs the calibration's own decks
+       twice and compares them
+
+Points that held
+================
+
+These points were checked in the same review and needed no change.
+
+* The translinear identity holds with isolated bodies, at 0.28 % with ideal
+  sources at tt, ss and ff against 2.66 % with grounded bodies. The ``core``
+  bench checks the extracted quadratic cell at all five corners through the
+  row ``quadratic_law`` (figure ``core.fit_error_pct``, at most 0.6 %).
+* The output subtraction is right, and so are its current directions.
+* Every device stays in saturation at 4.5 V with vin = 2.5 V. M5's gate sits
+  at 3.51 V and its drain-source voltage is 0.45 V.
+* The tail of the PMOS pair keeps 0.6 V at vin = 2.5 V and VDD = 4.5 V.
+* The bias chain has no zero-current state to latch into.
+* With an ideal OTA the current path is flat to about 30 MHz, so the
+  bandwidth row rests on the follower loop alone.
+* The area is about 25,000 um2 of the 40,000 um2 allowed, with the unary DAC.
+* The untrimmed offset at tt is about +0.7 uA and the worst of 40 samples
+  about 1.2 uA, both inside the trim range of plus and minus 1.52 uA.
+* The calibration hides neither spec fault. M13 at 1/3 leaves 4.2 % of full
+  scale even with unlimited trim, and a dropped I5 leaves 3.5 uA.
+
+Second review
+=============
+
+The cases of the second review are entered below as they are run.

@@ -1,0 +1,108 @@
+"""Command bench core: the translinear quadratic cell with ideal sources, one DC sweep of the input current."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from liroot import measure
+
+I4 = 20e-6
+FULL_SCALE = 10e-6 * 2.5 ** 0.5
+STEP = 1e-6
+POINTS = 49
+PROBE = 20e-6
+
+DECK = """\
+Liroot quadratic cell, core bench
+.include "{header}"
+.include "{netlist}"
+
+Xdut IIN I4 IOUT VSS DNW quadratic_cell
+
+* supplies and output
+Vss VSS 0 0
+Vsupply VDD 0 {{vdd}}
+Vdnw DNW 0 {{vdd}}
+Vout IOUT VSS 3.0
+
+* bias and input currents
+Ifour VDD I4 {i4}
+Isink IIN VSS {i4}
+Iin VDD IIN {start}
+
+.dc Iin {start} {stop} {step}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+* Vout delivers I16 out of its plus terminal, which ngspice reports as a negative current.
+let i16 = -i(vout)
+wrdata {table} i16
+.endc
+.end
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def write_deck(folder, header, netlist):
+    deck = folder / "core.sp"
+    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), i4=I4,
+                                start=measure.SWEEP_START, stop=measure.SWEEP_END, step=STEP, table="core_sweep.txt"))
+    return deck
+
+
+def simulate(deck):
+    folder = deck.parent
+    table = folder / "core_sweep.txt"
+    log = folder / "core.log"
+
+    # A table left by an earlier run must never stand in for this one.
+    table.unlink(missing_ok=True)
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
+    if errors := measure.simulator_errors(done.stdout):
+        raise SimulationError(f"ngspice reported: {errors[0]}; see {log}")
+    return table
+
+
+def main():
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"core: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        table = simulate(write_deck(folder, header, netlist))
+        columns = measure.read_table(table, min_rows=POINTS)
+        rows = len(next(iter(columns.values())))
+        if list(columns) != ["i-sweep", "i16"] or rows != POINTS:
+            raise measure.MeasureError(f"{table}: {rows} rows of {' '.join(columns)}, not {POINTS} rows of i-sweep i16")
+        i_in, i16 = columns["i-sweep"], columns["i16"]
+        fit = measure.fit_error_pct(i_in, i16, I4, FULL_SCALE)
+        output = measure.output_at(i_in, i16, I4, PROBE)
+    except (OSError, SimulationError, measure.MeasureError) as error:
+        print(f"core: {error}", file=sys.stderr)
+        return 1
+
+    print(f"fit_error_pct = {fit:.4f}")
+    print(f"out_20u_ua = {output * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+"""Translinear quadratic cell M14 to M17: layout through Magic."""
+
+from liroot.layout import guard
+from liroot.layout.magic import Cell, Rect, nm
+
+NAME = "quadratic_cell"
+PORTS = ["IIN", "I4", "IOUT", "VSS", "DNW"]
+
+RING_GAP = guard.RING_GAP
+# from a local p-tap ring to the deep n-well edge, and between the two pockets
+POCKET_GAP = 1900
+# substrate devices sit this far from the n-tap ring of the pocket
+SUBSTRATE_GAP = 4000
+PAD = 300
+BUS_WIDTH = 600
+BUS_PITCH = 1400
+M2_WIDTH = 300
+
+
+def pad(cell, x, y, bottom="m1", top="m2"):
+    """Via stack centred on (x, y)."""
+    rect = Rect(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+    cell.via_stack(rect, bottom, top)
+    return rect
+
+
+def draw(w_um, l_um):
+    cell = Cell(NAME)
+    w, l = nm(w_um), nm(l_um)
+    outline_w = l + 580
+    outline_h = w + 880
+    ring_w = outline_w + 2 * RING_GAP
+    ring_h = outline_h + 2 * RING_GAP
+
+    # row order M14, (M15, M16 in one deep n-well), M17
+    x14 = 0
+    x15 = x14 + ring_w + SUBSTRATE_GAP + POCKET_GAP
+    x16 = x15 + ring_w + 2 * POCKET_GAP
+    x17 = x16 + ring_w + POCKET_GAP + SUBSTRATE_GAP
+    y = 0
+    rings = {}
+    devices = {}
+    for name, x in (("M14", x14), ("M15", x15), ("M16", x16), ("M17", x17)):
+        device = cell.device(name, "nfet_g5v0d10v5", (x + RING_GAP) / 1000, (y + RING_GAP) / 1000,
+                             w / 1000, l / 1000)
+        devices[name] = device
+        rings[name] = guard.substrate_ring(cell, Rect(x, y, x + ring_w, y + ring_h))
+
+    dnwell = Rect(x15 - POCKET_GAP, y - POCKET_GAP, x16 + ring_w + POCKET_GAP, y + ring_h + POCKET_GAP)
+    nring = guard.isolation(cell, dnwell)
+    # n-well bar that splits the deep n-well into two isolated p-wells
+    bar_x0 = x15 + ring_w + POCKET_GAP - 400
+    cell.box("nwell", Rect(bar_x0 - 200, dnwell.y0, bar_x0 + 1000, dnwell.y1))
+
+    outer = Rect(x14 - 1500, y - POCKET_GAP - 3500, x17 + ring_w + 1500, y + ring_h + POCKET_GAP + 9000)
+    guard.substrate_ring(cell, outer)
+
+    # source strips to their own ring, gate to drain on the diodes
+    for name, device in devices.items():
+        source = device.sd(0)
+        ring = rings[name]
+        mid = source.centre[1]
+        cell.box("m1", Rect(ring.x0, mid - 150, source.x1, mid + 150))
+        if name != "M16":
+            gate = device.gate(0, "top")
+            drain = device.sd(1)
+            cell.box("m1", Rect(gate.x1 - 300, drain.y1 - 200, drain.x1, gate.y1))
+
+    # substrate rings of M14 and M17 to the outer ring
+    for name in ("M14", "M17"):
+        ring = rings[name]
+        cx = ring.centre[0]
+        cell.box("m1", Rect(cx - 300, outer.y0, cx + 300, ring.y0))
+
+    # buses on metal 3 above the pocket
+    bus_y0 = dnwell.y1 + NWELL_CLEAR
+    nets = ["IIN", "I4", "TAIL", "IOUT"]
+    bus = {}
+    for index, net in enumerate(nets):
+        yc = bus_y0 + index * BUS_PITCH
+        bus[net] = yc
+        cell.box("m3", Rect(outer.x0 + 600, yc - BUS_WIDTH // 2, outer.x1 - 600, yc + BUS_WIDTH // 2))
+
+    def drop(x, y_from, net):
+        pad(cell, x, y_from, "m1", "m2")
+        cell.box("m2", Rect(x - M2_WIDTH // 2, y_from - PAD // 2, x + M2_WIDTH // 2, bus[net] + PAD // 2))
+        pad(cell, x, bus[net], "m2", "m3")
+
+    for name, drain_net, source_net in (("M14", "IIN", None), ("M15", "I4", "IIN"),
+                                         ("M16", "IOUT", "TAIL"), ("M17", "TAIL", None)):
+        device = devices[name]
+        drain = device.sd(1)
+        drop(drain.centre[0], drain.centre[1], drain_net)
+        if source_net:
+            source = device.sd(0)
+            drop(source.centre[0], source.centre[1], source_net)
+    gate16 = devices["M16"].gate(0, "top")
+    drop(gate16.centre[0], gate16.centre[1] + 35, "I4")
+
+    for net in ("IIN", "I4", "IOUT"):
+        yc = bus[net]
+        cell.label(net, "m3", Rect(outer.x0 + 600, yc - BUS_WIDTH // 2, outer.x0 + 1800, yc + BUS_WIDTH // 2))
+    cell.label("VSS", "m1", Rect(outer.x0 - M1_LABEL, outer.y0 - M1_LABEL, outer.x0 + M1_LABEL, outer.y0 + 2000))
+    cell.label("DNW", "m1", Rect(nring.x0 - M1_LABEL, nring.y0 + 500, nring.x0 + M1_LABEL, nring.y0 + 1500))
+    return cell
+
+
+NWELL_CLEAR = 2500
+M1_LABEL = 115
+

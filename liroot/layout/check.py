@@ -1,0 +1,38 @@
+"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR]."""
+
+import json
+import sys
+from pathlib import Path
+
+from liroot.layout import guard
+
+
+def check_cell(manifest_path):
+    manifest = json.loads(Path(manifest_path).read_text())
+    gds = Path(manifest_path).with_suffix(".gds")
+    problems = guard.check_rings(str(gds), manifest["cell"], manifest["rings"])
+    return manifest["cell"], problems
+
+
+def main(argv):
+    build = Path(argv[0] if argv else "build")
+    manifests = sorted((build / "gds").glob("*.json"))
+    if not manifests:
+        print(f"no built cells under {build / 'gds'}")
+        return 1
+    failed = 0
+    for path in manifests:
+        try:
+            name, problems = check_cell(path)
+        except (OSError, ValueError, KeyError) as error:
+            name, problems = path.stem, [f"unreadable manifest: {error}"]
+        for problem in problems:
+            print(f"{name}: {problem}")
+        print(f"{name}: {'FAIL' if problems else 'pass'}")
+        failed += bool(problems)
+    print(f"layout checks: {len(manifests) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

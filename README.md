@@ -1,0 +1,42 @@
+# Liroot square-root extractor
+
+A current-mode square-root extractor for differential-pressure flow meters, built on SKY130
+thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5) from a single 5 V supply. The input voltage
+is forced onto a 50 kOhm resistor, and the resulting current drives a translinear quadratic cell
+whose output, less its linear and constant parts, is K*sqrt(vin) with K = 10 uA/V^0.5. A
+first-order delta-sigma modulator sits beside it. Every layout is drawn by the project's own
+Python primitive library (`liroot.layout`) through Magic's sky130 device generators.
+
+The design follows the translinear CMOS extractor of Riewruja et al. (CMOS square-root extractor
+based on the MOS translinear principle, section 2). The specification is
+`signoff/sqrt_extractor.limits.toml`, a locked copy that the project never edits.
+
+## What is built
+
+| part | where | state |
+|---|---|---|
+| Magic Tcl writer | `liroot/layout/magic.py` | generator devices, boxes, paths, via stacks, port labels, GDS |
+| guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, closed-ring check |
+| sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/` |
+| quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | signed off with the bench `core` and the row `quadratic_law` |
+
+Everything not built yet is a row of `signoff/pending`.
+
+## Tools
+
+The project needs Magic, Netgen, KLayout (with its Python module), ngspice, GNU make, Python 3.11
+with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+that judges what the project builds. Only a run of `signoff` whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an open row of
+`signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+    make         # builds every layout and netlist from source, then signoff run signoff/sqrt_extractor.toml
+    make test    # unit tests, layout checks and the same sign-off
+
+`make check-layout` runs the checks that extraction cannot make (closed guard rings) on every
+built cell. `make schematics` copies the built schematics over the committed ones after a sizing
+change. `.ci/run` installs what the project uses and runs `make test`.
