@@ -55,8 +55,8 @@ not built yet, the open row of the pending list that will.
        M6 and M7 have 12 units and M13 has 3, so the fault is 4 units (the
        architecture, sections Signal path and Calibration).
      - ``open:calibration`` with its unit tests at both limits of each DAC,
-       ``sqrt_extractor:faults:m13_one_third`` and
-       ``sqrt_extractor:faults:no_i5``
+       and the faults ``m13_one_third`` and ``no_i5``
+       (``open:fault:m13_one_third``, ``open:fault:no_i5``)
    * - The I4 source and sink were copied at the wrong drain voltages.
      - The sink's drain sat at 0.95 V against 1.4 V on its diode, which put
        0.27 to 0.53 uA into M14 at vin = 0.1 V (15 to 30 % of the input).
@@ -129,7 +129,7 @@ not built yet, the open row of the pending list that will.
        LVS.
      - medium
      - The planted short joins M7's drain to M13's drain.
-     - ``sqrt_extractor:faults:mirror_drain_short``
+     - the fault ``mirror_drain_short`` (``open:fault:mirror_drain_short``)
    * - Mismatch draws depend on the order of the netlist.
      - One extra kit instance ahead of the device under test moved a resistor
        by 0.66 % at seed 7.
@@ -163,4 +163,58 @@ These points were checked in the same review and needed no change.
 Second review
 =============
 
-The cases of the second review are entered below as they are run.
+A second reading of the plan and the specification raised three cases against
+the modulator and the zero-input behaviour. All three hold for the plan. None
+of the parts they touch is built yet, so each rule is written into the
+modulator's requirements (Modulator requirements, section Rules from the
+second review) and the case stays open under ``open:cell:dsm1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The loop flip-flop of the modulator was planned as a simulation model.
+     - The flip-flop holds the comparator's decision for one period and
+       switches the 20 uA feedback source, so it sits inside the loop. As a
+       model it is not in the layout, so DRC, LVS and the mean-code bench
+       can all pass while a placed dsm1 has an open loop. Its delay, its
+       drive into the current switch and its supply load are never extracted.
+     - high
+     - The loop flip-flop is drawn at transistor level inside dsm1 and goes
+       through layout, LVS and extraction. Only the decimator and the trim
+       register stay digital models.
+     - ``open:cell:dsm1``
+   * - A mismatch between the I4 source and its sink reads as flow at zero
+       input.
+     - At vin = 0 M7 is off, but M14 still carries the excess of the source
+       over the sink. On the extracted quadratic cell at tt an excess of
+       0.3 uA gives +0.83 uA at the output (about 11 codes of 256 before
+       trim), 0.1 uA gives -0.30 uA and 1 uA gives +2.43 uA. With no excess
+       the block sources 4.98 uA. Every locked row starts at vin = 0.1 V,
+       where the trim absorbs most of this, and the modulator bench was
+       planned at typical only.
+     - high
+     - The modulator must force its output to code 0 while the current in
+       M6 is below about 0.5 uA (25 mV at the input), and its zero-input
+       cases run on trimmed mismatch samples as well as at typical.
+     - ``open:cell:dsm1``, with the current sense in ``open:cell:mirrors``.
+       The figures come from ``signoff sim signoff/sqrt_extractor.toml
+       zero_input --corner tt``.
+   * - Nothing pulls the integrator plate down at zero input, and recovery
+       was planned at the typical corner only.
+     - The feedback source can only add charge, so while the extractor
+       sources up to 5 uA the plate rises to about VDD. When vin returns to
+       0.1 V, 3.16 uA must bring it back to 3.0 V within 256 cycles, a swing
+       of 2.0 V at 5.0 V but 2.5 V at 5.5 V. A capacitor that recovers in
+       230 cycles at tt then needs about 288 at ss_5v5, and more with high
+       capacitors.
+     - medium
+     - The plate is clamped inside the IOUT compliance, the capacitor is
+       sized for recovery at ss_5v5, and the recovery case runs at ss_5v5 as
+       well as at tt.
+     - ``open:cell:dsm1``

@@ -1,0 +1,54 @@
+=========
+Crossings
+=========
+
+Each block's shortest bench runs once, outside CI, at the crossings that the
+ranges allow: slow and cold, fast and hot at both supplies, and, for blocks
+with resistors or capacitors, ss transistors with low passives and ff with
+high ones. A failure there is mended and kept as a row of the configuration,
+or listed here. The study stays open (``open:study:crossings``) until every
+block has run.
+
+Quadratic cell
+==============
+
+Bench ``core`` on the extracted quadratic cell, row ``quadratic_law`` (at most
+0.6 %). The cell has no resistors or capacitors, so only temperature crosses
+the transistor corners. Every case holds. Each figure comes from
+``signoff sim signoff/sqrt_extractor.toml core --corner CORNER --at temp=T``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - fit_error_pct
+     - out_20u_ua
+   * - ss_4v5
+     - -40 C
+     - 0.4645
+     - 10.081
+   * - ss_5v5
+     - -40 C
+     - 0.4645
+     - 10.081
+   * - tt
+     - -40 C
+     - 0.4628
+     - 10.096
+   * - tt
+     - 125 C
+     - 0.3924
+     - 10.089
+   * - ff_4v5
+     - 125 C
+     - 0.3988
+     - 10.107
+   * - ff_5v5
+     - 125 C
+     - 0.3988
+     - 10.107
+
+The supply does not reach this bench, since the currents are ideal and IOUT
+is held at 3.0 V. The headroom of the real I4 source and sink at 4.5 V is
+studied with the mirrors.
