@@ -9,6 +9,7 @@ all: layouts signoff
 # layouts, schematics and their manifests under $(BUILD)
 layouts:
 	$(PYTHON) -m liroot.build $(BUILD)
+	$(PYTHON) -m liroot.layout.picture $(BUILD) >/dev/null
 
 # copy the built schematics over the committed ones after a sizing change
 schematics: layouts

@@ -1,35 +1,54 @@
-"""Build every layout and schematic: python3 -m liroot.build [BUILD_DIR]."""
+"""Build every layout and schematic: python3 -m liroot.build [BUILD_DIR] [--only MODULE ...]."""
 
+import argparse
+import importlib
 import json
-import sys
 from pathlib import Path
 
 from liroot import sizing
 from liroot.cells import quadratic_cell
-from liroot.layout import guard
-from liroot.layout.magic import Cell, write_gds
+from liroot.layout.magic import Cell, Sample, write_gds
+
+# each primitive module has SAMPLES, its test cells, and check_layout
+PRIMITIVES = ["guard"]
 
 
-def cells():
-    """Name, drawn cell and schematic text of every cell we sign off."""
-    for name, sample in guard.SAMPLES.items():
-        cell = Cell(name)
-        body, ports = sample(cell)
-        yield name, cell, guard.sample_schematic(name, body, ports)
+def primitive_cells(modules=PRIMITIVES):
+    for module_name in modules:
+        module = importlib.import_module(f"liroot.layout.{module_name}")
+        for name, draw in module.SAMPLES.items():
+            cell = Cell(name)
+            yield cell, draw(cell)
+
+
+def block_cells():
     w, l = sizing.quadratic_cell_size()
-    yield quadratic_cell.NAME, quadratic_cell.draw(w, l), sizing.quadratic_cell_netlist()
+    yield quadratic_cell.draw(w, l), Sample(sizing.quadratic_cell_netlist())
 
 
-def main(argv):
-    build = Path(argv[0] if argv else "build")
+def write_cell(build, cell, sample):
+    gds = write_gds(cell, build / "gds" / f"{cell.name}.gds")
     (build / "cells").mkdir(parents=True, exist_ok=True)
-    for name, cell, schematic in cells():
-        gds = write_gds(cell, build / "gds" / f"{name}.gds")
-        (build / "cells" / f"{name}.spice").write_text(schematic)
-        manifest = {"cell": name, "rings": len(cell.rings), "ports": sorted(cell.labels)}
-        (build / "gds" / f"{name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
-        print(f"{name}: {gds}")
+    (build / "cells" / f"{cell.name}.spice").write_text(sample.netlist)
+    manifest = {"cell": cell.name, "rings": len(cell.rings), "ports": sorted(cell.labels),
+                "checks": sample.checks}
+    (build / "gds" / f"{cell.name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m liroot.build")
+    parser.add_argument("build", nargs="?", default="build")
+    parser.add_argument("--only", nargs="+", metavar="MODULE", help="primitive modules whose test cells to build")
+    arguments = parser.parse_args(argv)
+    build = Path(arguments.build)
+
+    cells = list(primitive_cells(arguments.only or PRIMITIVES))
+    if not arguments.only:
+        cells += list(block_cells())
+    for cell, sample in cells:
+        print(f"{cell.name}: {write_cell(build, cell, sample)}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main()

@@ -1,5 +1,10 @@
-"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR]."""
+"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR].
 
+Every cell's guard rings are checked, and each primitive named in the cell's manifest runs its
+own check_layout on the GDS.
+"""
+
+import importlib
 import json
 import sys
 from pathlib import Path
@@ -9,9 +14,13 @@ from liroot.layout import guard
 
 def check_cell(manifest_path):
     manifest = json.loads(Path(manifest_path).read_text())
-    gds = Path(manifest_path).with_suffix(".gds")
-    problems = guard.check_rings(str(gds), manifest["cell"], manifest["rings"])
-    return manifest["cell"], problems
+    gds = str(Path(manifest_path).with_suffix(".gds"))
+    name = manifest["cell"]
+    problems = guard.check_rings(gds, name, manifest["rings"])
+    for module_name, expected in manifest["checks"].items():
+        module = importlib.import_module(f"liroot.layout.{module_name}")
+        problems += module.check_layout(gds, name, expected)
+    return name, problems
 
 
 def main(argv):
@@ -24,7 +33,7 @@ def main(argv):
     for path in manifests:
         try:
             name, problems = check_cell(path)
-        except (OSError, ValueError, KeyError) as error:
+        except (OSError, ValueError, KeyError, TypeError, ImportError) as error:
             name, problems = path.stem, [f"unreadable manifest: {error}"]
         for problem in problems:
             print(f"{name}: {problem}")
