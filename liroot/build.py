@@ -10,7 +10,7 @@ from liroot.cells import quadratic_cell
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES, its test cells, and check_layout
-PRIMITIVES = ["guard"]
+PRIMITIVES = ["guard", "mirror", "pair", "resistor", "mimcap"]
 
 
 def primitive_cells(modules=PRIMITIVES):

@@ -1,11 +1,10 @@
 """Command bench core: the translinear quadratic cell with ideal sources, one DC sweep of the input current."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 from liroot import measure
+from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
 
 I4 = 20e-6
 FULL_SCALE = 10e-6 * 2.5 ** 0.5
@@ -46,10 +45,6 @@ wrdata {table} i16
 """
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def write_deck(folder, header, netlist):
     deck = folder / "core.sp"
     deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), i4=I4,
@@ -57,37 +52,10 @@ def write_deck(folder, header, netlist):
     return deck
 
 
-def simulate(deck):
-    folder = deck.parent
-    table = folder / "core_sweep.txt"
-    log = folder / "core.log"
-
-    # A table left by an earlier run must never stand in for this one.
-    table.unlink(missing_ok=True)
-
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace")
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
-    if errors := measure.simulator_errors(done.stdout):
-        raise SimulationError(f"ngspice reported: {errors[0]}; see {log}")
-    return table
-
-
 def main():
     try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"core: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        for path in (header, netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-        table = simulate(write_deck(folder, header, netlist))
+        folder, header, netlist = signoff_paths()
+        table = simulate(write_deck(folder, header, netlist), "core_sweep.txt")
         columns = measure.read_table(table, min_rows=POINTS)
         rows = len(next(iter(columns.values())))
         if list(columns) != ["i-sweep", "i16"] or rows != POINTS:

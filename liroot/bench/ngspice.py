@@ -1,0 +1,44 @@
+"""What every command bench shares: signoff's environment and one batch ngspice run."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from liroot import measure
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_paths():
+    """Run folder, header and netlist that signoff hands a command bench."""
+    try:
+        folder, header, netlist = (Path(os.environ[name])
+                                   for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return folder, header, netlist
+
+
+def simulate(deck, table_name):
+    """Run ngspice on deck in its folder and return the path of the table it must write."""
+    folder = deck.parent
+    table = folder / table_name
+    log = deck.with_suffix(".log")
+
+    # a table left by an earlier run must never stand in for this one
+    table.unlink(missing_ok=True)
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log}")
+    if errors := measure.simulator_errors(done.stdout):
+        raise SimulationError(f"ngspice reported: {errors[0]}; see {log}")
+    return table

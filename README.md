@@ -17,10 +17,12 @@ based on the MOS translinear principle, section 2). The specification is
 |---|---|---|
 | Magic Tcl writer | `liroot/layout/magic.py` | generator devices, boxes, paths, via stacks, port labels, GDS |
 | guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, closed-ring check |
+| ratioed mirror, common-centroid pair | `liroot/layout/mirror.py`, `pair.py` | units, dummies and centroids checked on the GDS |
+| res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/` |
 | quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | signed off with the bench `core` and the row `quadratic_law` |
 
-Everything not built yet is a row of `signoff/pending`.
+Every primitive has a sample cell that is signed off on its own (doc/primitives.rst). Everything not built yet is a row of `signoff/pending`.
 
 ## Tools
 
