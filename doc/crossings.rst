@@ -52,3 +52,45 @@ the transistor corners. Every case holds. Each figure comes from
 The supply does not reach this bench, since the currents are ideal and IOUT
 is held at 3.0 V. The headroom of the real I4 source and sink at 4.5 V is
 studied with the mirrors.
+
+Current path around the quadratic cell
+======================================
+
+Bench ``sqcore`` on the extracted ``sqrt_core``, row ``core_transfer_error``
+(at most 1.0 %). The block has no resistors or capacitors. The cascode gates
+are held at the bench's fixed voltages, so these runs do not yet include the
+bias block's own drift. Every case holds. Each figure comes from
+``signoff sim signoff/sqrt_extractor.toml sqcore --corner CORNER --at temp=T
+--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - transfer_error_pct
+     - out_20u_ua
+   * - ss_4v5
+     - -40 C
+     - 0.6511
+     - 10.079
+   * - ss_5v5
+     - -40 C
+     - 0.7479
+     - 10.143
+   * - tt
+     - -40 C
+     - 0.6715
+     - 10.114
+   * - tt
+     - 125 C
+     - 0.2101
+     - 10.149
+   * - ff_4v5
+     - 125 C
+     - 0.2617
+     - 10.172
+   * - ff_5v5
+     - 125 C
+     - 0.3269
+     - 10.223

@@ -54,9 +54,10 @@ not built yet, the open row of the pending list that will.
      - Codes are held at their limits, printed and judged by their figures.
        M6 and M7 have 12 units and M13 has 3, so the fault is 4 units (the
        architecture, sections Signal path and Calibration).
-     - ``open:calibration`` with its unit tests at both limits of each DAC,
-       and the faults ``m13_one_third`` and ``no_i5``
-       (``open:fault:m13_one_third``, ``open:fault:no_i5``)
+     - The fault ``m13_one_third`` (M13 drawn with 4 units), caught by the
+       row ``core_transfer_error`` at 4.70 to 4.84 % in ``signoff run``.
+       ``open:calibration`` with its unit tests at both limits of each DAC,
+       and ``open:fault:no_i5``
    * - The I4 source and sink were copied at the wrong drain voltages.
      - The sink's drain sat at 0.95 V against 1.4 V on its diode, which put
        0.27 to 0.53 uA into M14 at vin = 0.1 V (15 to 30 % of the input).
@@ -66,7 +67,10 @@ not built yet, the open row of the pending list that will.
      - I4 and its sink are cascoded x4 copies of one trimmed quarter-scale
        current, with at least 12 um2 of gate per unit. M7's drain is held at
        M6's, and the gain range is now 14.0 to 24.5 uA in 0.7 uA steps.
-     - ``sqrt_extractor:spec:transfer_error`` at ss_5v5 and ff_5v5, and the
+     - The rows ``core_transfer_error`` (0.37 to 0.49 % at the five corners)
+       and ``core_transfer_error_mc`` (worst of 40 samples 0.67 %) on the
+       extracted ``sqrt_core`` in ``signoff run``, then
+       ``sqrt_extractor:spec:transfer_error`` at ss_5v5 and ff_5v5 and the
        gain code that ``open:calibration`` prints
    * - The supply estimate was too low.
      - The estimate used i_in = 50 uA and counted I4 once. At ff_5v5 R is
@@ -129,7 +133,8 @@ not built yet, the open row of the pending list that will.
        LVS.
      - medium
      - The planted short joins M7's drain to M13's drain.
-     - the fault ``mirror_drain_short`` (``open:fault:mirror_drain_short``)
+     - The fault ``mirror_drain_short``, a metal 3 strap from M7's drain
+       (net X) to M13's drain (IOUT) in ``sqrt_core``, caught by ``lvs``
    * - Mismatch draws depend on the order of the netlist.
      - One extra kit instance ahead of the device under test moved a resistor
        by 0.66 % at seed 7.
@@ -137,6 +142,39 @@ not built yet, the open row of the pending list that will.
      - Every ngspice run of a sample uses the same netlist in the same order.
      - ``open:calibration``, whose unit test runs the calibration's own decks
        twice and compares them
+
+Found while designing
+=====================
+
+Two cases came up while the current path around the quadratic cell was sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A short pfet cascode draws body current at high drain voltage.
+     - Under M7 the cascode holds about 3.4 V at ff and 5.5 V. At L = 2 um
+       its drain current exceeds its source current by 19.2 % at 20 uA, so
+       M7 would deliver about a fifth more than M6 takes. At L = 4 um the
+       difference is 0.007 %.
+     - high
+     - Every cascode of the core is at least 4 um long.
+     - ``characterisation/pfet_cascode_body.sp`` and its test
+   * - Mismatch of the I4 source and sink reaches M14 directly.
+     - In a schematic study (not kept in the repository), single-unit
+       references of 16 um2 at about 0.34 V of overdrive left the worst of 20
+       samples well above the core's 1 % share of the error.
+     - high
+     - The I4 copies carry 2.5 uA a unit at about 0.5 V of overdrive on 48
+       and 50 um2 units, with two-unit references, so that each mirror can be
+       drawn on a common centroid.
+     - ``core_transfer_error_mc``, worst of 40 samples 0.67 % after
+       extraction in ``signoff run``
 
 Points that held
 ================

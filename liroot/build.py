@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from liroot import sizing
-from liroot.cells import quadratic_cell
+from liroot.cells import quadratic_cell, sqrt_core
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES, its test cells, and check_layout
@@ -24,6 +24,8 @@ def primitive_cells(modules=PRIMITIVES):
 def block_cells():
     w, l = sizing.quadratic_cell_size()
     yield quadratic_cell.draw(w, l), Sample(sizing.quadratic_cell_netlist())
+    core = sqrt_core.draw()
+    yield core, Sample(sizing.sqrt_core_netlist(), core.expected)
 
 
 def write_cell(build, cell, sample):

@@ -97,11 +97,37 @@ def fit_error_pct(i_in, i16, i4, full_scale):
         if abs(found - wanted) > SWEEP_TOLERANCE * wanted:
             raise MeasureError(f"the sweep {name} at {found:g} A, not {wanted:g} A")
 
-    output = core_output(i_in, i16, i4)
-    root = np.sqrt(i_in)
-    slope = (output[-1] - output[0]) / (root[-1] - root[0])
-    line = output[0] + slope * (root - root[0])
-    return float(np.max(np.abs(output - line)) / full_scale * 100)
+    return chord_error_pct(np.sqrt(i_in), core_output(i_in, i16, i4), full_scale)
+
+
+def chord_error_pct(x, y, full_scale):
+    """Worst distance of y from the straight line through its two end points, in % of full_scale."""
+    slope = (y[-1] - y[0]) / (x[-1] - x[0])
+    line = y[0] + slope * (x - x[0])
+    return float(np.max(np.abs(y - line)) / full_scale * 100)
+
+
+def transfer_error_pct(i_in, iout, resistance, full_scale, start, end):
+    """Worst deviation of iout from a*sqrt(vin) + b through the sweep's ends, vin = i_in * resistance.
+
+    This is what a two-point gain and offset trim leaves, in % of full_scale.
+    """
+    i_in = np.asarray(i_in, dtype=float)
+    iout = np.asarray(iout, dtype=float)
+    if i_in.ndim != 1 or iout.shape != i_in.shape:
+        raise MeasureError(f"i_in and iout must be equal 1-D sweeps, not shapes {i_in.shape} and {iout.shape}")
+    if not (np.all(np.isfinite(i_in)) and np.all(np.isfinite(iout))):
+        raise MeasureError("the sweep holds a value that is not finite")
+    if not (math.isfinite(full_scale) and full_scale > 0 and resistance > 0):
+        raise MeasureError(f"full scale and resistance must be positive, not {full_scale!r}, {resistance!r}")
+    if len(i_in) < MIN_POINTS:
+        raise MeasureError(f"the sweep has {len(i_in)} points, at least {MIN_POINTS} are needed")
+    if not np.all(np.diff(i_in) > 0):
+        raise MeasureError("the input sweep i_in does not rise monotonically")
+    for name, wanted, found in (("starts", start, i_in[0]), ("ends", end, i_in[-1])):
+        if abs(found - wanted) > SWEEP_TOLERANCE * wanted:
+            raise MeasureError(f"the sweep {name} at {found:g} A, not {wanted:g} A")
+    return chord_error_pct(np.sqrt(i_in * resistance), iout, full_scale)
 
 
 def _checked_sweep(i_in, i16, i4):

@@ -1,5 +1,7 @@
 """Translinear quadratic cell M14 to M17: layout through Magic."""
 
+from dataclasses import dataclass
+
 from liroot.layout import guard
 from liroot.layout.magic import Cell, Rect, nm
 
@@ -24,8 +26,24 @@ def pad(cell, x, y, bottom="m1", top="m2"):
     return rect
 
 
+@dataclass
+class Block:
+    """Outline and pins (net: (layer, Rect)) of a block drawn into a larger cell, in nm."""
+    outline: Rect
+    pins: dict
+
+
 def draw(w_um, l_um):
+    """The cell on its own, with its ports labelled."""
     cell = Cell(NAME)
+    block = draw_into(cell, w_um, l_um, 0, 0)
+    for net, (layer, rect) in block.pins.items():
+        cell.label(net, layer, rect)
+    return cell
+
+
+def draw_into(cell, w_um, l_um, x, y):
+    """Draw the cell into another with M14's ring at (x, y) um; pins are metal 2 stubs above it."""
     w, l = nm(w_um), nm(l_um)
     outline_w = l + 580
     outline_h = w + 880
@@ -33,11 +51,11 @@ def draw(w_um, l_um):
     ring_h = outline_h + 2 * RING_GAP
 
     # row order M14, (M15, M16 in one deep n-well), M17
-    x14 = 0
+    x14 = nm(x)
     x15 = x14 + ring_w + SUBSTRATE_GAP + POCKET_GAP
     x16 = x15 + ring_w + 2 * POCKET_GAP
     x17 = x16 + ring_w + POCKET_GAP + SUBSTRATE_GAP
-    y = 0
+    y = nm(y)
     rings = {}
     devices = {}
     for name, x in (("M14", x14), ("M15", x15), ("M16", x16), ("M17", x17)):
@@ -52,7 +70,8 @@ def draw(w_um, l_um):
     bar_x0 = x15 + ring_w + POCKET_GAP - 400
     cell.box("nwell", Rect(bar_x0 - 200, dnwell.y0, bar_x0 + 1000, dnwell.y1))
 
-    outer = Rect(x14 - 1500, y - POCKET_GAP - 3500, x17 + ring_w + 1500, y + ring_h + POCKET_GAP + 9000)
+    outer = Rect(x14 - 1500, y - POCKET_GAP - 3500, x17 + ring_w + 1500 + PIN_AREA,
+                 y + ring_h + POCKET_GAP + 9000)
     guard.substrate_ring(cell, outer)
 
     # source strips to their own ring, gate to drain on the diodes
@@ -97,14 +116,33 @@ def draw(w_um, l_um):
     gate16 = devices["M16"].gate(0, "top")
     drop(gate16.centre[0], gate16.centre[1] + 35, "I4")
 
-    for net in ("IIN", "I4", "IOUT"):
-        yc = bus[net]
-        cell.label(net, "m3", Rect(outer.x0 + 600, yc - BUS_WIDTH // 2, outer.x0 + 1800, yc + BUS_WIDTH // 2))
-    cell.label("VSS", "m1", Rect(outer.x0 - M1_LABEL, outer.y0 - M1_LABEL, outer.x0 + M1_LABEL, outer.y0 + 2000))
-    cell.label("DNW", "m1", Rect(nring.x0 - M1_LABEL, nring.y0 + 500, nring.x0 + M1_LABEL, nring.y0 + 1500))
-    return cell
+    # pins: metal 2 stubs above the outer ring, from the buses in the pin area on the right
+    # and from the two rings
+    pin_y0 = outer.y1 + PIN_CLEAR
+    pin_y1 = pin_y0 + PIN_LENGTH
+    pins = {}
+
+    def stub(net, x_pin, y_from):
+        cell.box("m2", Rect(x_pin - M2_WIDTH // 2, y_from - PAD // 2, x_pin + M2_WIDTH // 2, pin_y1))
+        pins[net] = ("m2", Rect(x_pin - M2_WIDTH // 2, pin_y0, x_pin + M2_WIDTH // 2, pin_y1))
+
+    pin_x = x17 + ring_w + 1500
+    for index, net in enumerate(("IIN", "I4", "IOUT")):
+        x_pin = pin_x + index * PIN_PITCH
+        pad(cell, x_pin, bus[net], "m2", "m3")
+        stub(net, x_pin, bus[net])
+    pad(cell, pin_x - PIN_PITCH, outer.y1, "m1", "m2")
+    stub("VSS", pin_x - PIN_PITCH, outer.y1)
+    dnw_x = nring.x0 + 800
+    pad(cell, dnw_x, nring.y1, "m1", "m2")
+    stub("DNW", dnw_x, nring.y1)
+    outline = Rect(outer.x0 - guard.TAP_HALF, outer.y0 - guard.TAP_HALF, outer.x1 + guard.TAP_HALF, pin_y1)
+    return Block(outline, pins)
 
 
 NWELL_CLEAR = 2500
-M1_LABEL = 115
+PIN_AREA = 3000
+PIN_PITCH = 900
+PIN_CLEAR = 700
+PIN_LENGTH = 1000
 

@@ -19,7 +19,9 @@ def check_cell(manifest_path):
     problems = guard.check_rings(gds, name, manifest["rings"])
     for module_name, expected in manifest["checks"].items():
         module = importlib.import_module(f"liroot.layout.{module_name}")
-        problems += module.check_layout(gds, name, expected)
+        # a block with several instances of one primitive lists an expectation for each
+        for each in expected if isinstance(expected, list) else [expected]:
+            problems += module.check_layout(gds, name, each)
     return name, problems
 
 

@@ -81,9 +81,13 @@ def cascoded_devices(units, cascode):
     return [name for name in units if name in chosen]
 
 
-def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None):
+def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None):
     """Check everything before Magic runs; return the cascoded devices and the grid (rows, columns)."""
     check_device(kind, w, l, 1)
+    if cascode_size is not None:
+        if not isinstance(cascode_size, (tuple, list)) or len(cascode_size) != 2:
+            raise LayoutError(f"cascode_size must be (w, l) in um, not {cascode_size!r}")
+        check_device(kind, *cascode_size, 1)
     if not isinstance(units, dict) or not units:
         raise LayoutError(f"units must be a dict of device: count, not {units!r}")
     for name, count in units.items():
@@ -145,8 +149,9 @@ def arrange(units, rows, columns):
     return grid
 
 
-def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None):
+def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode_size=None):
     """Schematic lines of the real devices; nets maps IN, VB, RAIL and each output to a net name."""
+    cw, cl = cascode_size or (w, l)
     cascoded = cascoded_devices(units, cascode)
     names = {"IN": "IN", "VB": "VB", "RAIL": RAIL.get(kind, "RAIL")}
     names.update({name: name for name in units if name != reference})
@@ -161,7 +166,7 @@ def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None):
             if name in cascoded:
                 middle = f"{unit}_D"
                 lines.append(f"X{unit} {middle} {names['IN']} {rail} {rail} {model} w={w} l={l}")
-                lines.append(f"X{CASCODE_PREFIX}{unit} {drain} {names['VB']} {middle} {rail} {model} w={w} l={l}")
+                lines.append(f"X{CASCODE_PREFIX}{unit} {drain} {names['VB']} {middle} {rail} {model} w={cw} l={cl}")
             else:
                 lines.append(f"X{unit} {drain} {names['IN']} {rail} {rail} {model} w={w} l={l}")
     return lines
@@ -232,15 +237,23 @@ def _link(cell, lower, upper):
     _vertical(cell, "m2", RISER, x, y0 - VIA1 // 2 - VIA_END, y1 + VIA1 // 2 + VIA_END)
 
 
-def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None):
+def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None,
+         dummy=DUMMY):
     """Draw the mirror in its own body ring with the outline's lower left corner at (x, y) um.
 
     units maps each device, the reference among them, to its unit count. cascode is True or names the
     devices that get a cascode unit over each of their units, gate on VB. Pins are metal 2 stubs
     above the ring, keyed IN (the reference's diode node and the common gate), each output's name,
-    VB and RAIL (the sources, the dummies and the ring: VSS for nfet, VDD for pfet).
+    VB and RAIL (the sources, the dummies and the ring: VSS for nfet, VDD for pfet). cascode_size
+    gives the cascode units their own (w, l); each sits with its source strip over its unit's drain.
+    dummy names this mirror's dummies, so that several mirrors can share a cell; their checks then
+    look at their own devices only.
     """
-    cascoded, row_count, columns = check_parameters(kind, w, l, units, reference, dummies, rows, cascode)
+    if dummy != DUMMY and (not NAME.match(dummy) or dummy in units):
+        raise LayoutError(f"bad dummy name {dummy!r}")
+    cascoded, row_count, columns = check_parameters(kind, w, l, units, reference, dummies, rows, cascode,
+                                                    cascode_size)
+    cw, cl = cascode_size or (w, l)
     x_origin, y_origin = nm(x), nm(y)
     w_nm, l_nm = nm(w), nm(l)
     spec = DEVICES[kind]
@@ -250,9 +263,13 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
     spines = (["VB"] if cascoded else []) + ["IN"] + outputs
 
     # geometry of one unit, and the local plan with the first dummy's outline at x = 0
-    unit_width = l_nm + PITCH_EXTRA_NM + spec.width_extra_nm
+    cw_nm, cl_nm = nm(cw), nm(cl)
+    unit_width = max(l_nm, cl_nm) + PITCH_EXTRA_NM + spec.width_extra_nm
     unit_height = w_nm + spec.height_extra_nm
+    cascode_height = cw_nm + spec.height_extra_nm
     unit_pitch = unit_width + UNIT_GAP
+    # right edges line up, so each cascode's source strip is over its unit's drain strip
+    shift_of = {False: max(0, cl_nm - l_nm), True: max(0, l_nm - cl_nm)}
     slots = columns + 2 * dummies
     array_right = slots * unit_pitch - UNIT_GAP
     spine_x = {net: array_right + ARRAY_TO_SPINE + k * SPINE_PITCH for k, net in enumerate(spines)}
@@ -266,7 +283,7 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
         if cascoded:
             band["vb"] = band["rail"] + TRACK_TO_BAR
             band["cascode"] = band["vb"] + BAR_TO_ROW
-            first = band["cascode"] + unit_height + ROW_TO_TRACK
+            first = band["cascode"] + cascode_height + ROW_TO_TRACK
         else:
             first = band["rail"] + TRACK_PITCH
         nets = ["IN"] + outputs
@@ -296,20 +313,21 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
     counters = {}
     placed_rows = []
 
-    def place(device_name, column, row_y):
+    def place(device_name, column, row_y, upper=False):
         index = counters.get(device_name, 0)
         counters[device_name] = index + 1
-        ux = dx + column * unit_pitch
-        return cell.device(f"{device_name}_{index}", kind, ux / 1000, row_y / 1000, w, l)
+        ux = dx + column * unit_pitch + shift_of[upper]
+        size = (cw, cl) if upper else (w, l)
+        return cell.device(f"{device_name}_{index}", kind, ux / 1000, row_y / 1000, *size)
 
     for r, band in enumerate(bands):
-        names = [DUMMY] * dummies + grid[r] + [DUMMY] * dummies
+        names = [dummy] * dummies + grid[r] + [dummy] * dummies
         mirror_row = [(name, place(name, c, band["row"])) for c, name in enumerate(names)]
         placed_rows.append([name for name, _ in mirror_row])
         band["mirror"] = mirror_row
         if cascoded:
-            upper = [(CASCODE_PREFIX + name if name in cascoded else DUMMY) for name in names]
-            cascode_row = [(name, place(name, c, band["cascode"])) for c, name in enumerate(upper)]
+            upper = [(CASCODE_PREFIX + name if name in cascoded else dummy) for name in names]
+            cascode_row = [(name, place(name, c, band["cascode"], True)) for c, name in enumerate(upper)]
             placed_rows.append([name for name, _ in cascode_row])
             band["upper"] = cascode_row
 
@@ -330,7 +348,7 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
         for row, bar_y, net in zip(rows_here, row_bars, row_nets):
             # dummies: tied in themselves, then along the row ends to the ring
             for name, device in row:
-                if name == DUMMY:
+                if name == dummy:
                     _tie_dummy(cell, device)
             left = [device for name, device in row[:dummies]]
             right = [device for name, device in row[-dummies:]]
@@ -343,7 +361,7 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
             _horizontal(cell, "m1", BAR, mid, right[-1].sd(1).x0, ring.x1)
 
             # gate bar with a stub to every real unit's gate, and its spine
-            real = [device for name, device in row if name != DUMMY]
+            real = [device for name, device in row if name != dummy]
             for device in real:
                 _gate_stub(cell, device, bar_y)
             _horizontal(cell, "m1", BAR, bar_y, real[0].gate(0).x0, spine_x[net] + VIA1 // 2 + VIA_END)
@@ -352,20 +370,20 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
 
         # rail track from the ring's left side along the row, with the sources and inner dummies on it
         rail_y = band["rail"]
-        last_source = max(device.sd(0).x1 for name, device in band["mirror"] if name != DUMMY)
+        last_source = max(device.sd(0).x1 for name, device in band["mirror"] if name != dummy)
         drop_x = ring.x0 + RAIL_DROP
         _via1(cell, ring.x0, rail_y)
         _horizontal(cell, "m2", RISER, rail_y, ring.x0 - VIA1 // 2 - VIA_END, drop_x + VIA2 // 2 + VIA_END)
         _via2(cell, drop_x, rail_y)
         _horizontal(cell, "m3", TRACK, rail_y, drop_x - VIA2 // 2 - 60, last_source + VIA2)
         for name, device in band["mirror"]:
-            if name != DUMMY:
+            if name != dummy:
                 _riser(cell, device.sd(0), rail_y)
 
         # drains, through their cascodes where there are any, to the tracks
         tracks = band["tracks"]
         for column, (name, device) in enumerate(band["mirror"]):
-            if name == DUMMY:
+            if name == dummy:
                 continue
             net = track_of[name]
             if name in cascoded:
@@ -376,9 +394,9 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
                 _riser(cell, device.sd(1), tracks[net])
         if cascoded:
             for name, device in band["upper"][dummies:-dummies]:
-                if name == DUMMY:
+                if name == dummy:
                     _riser(cell, device.sd(0), rail_y)
-        first_real = min(device.sd(0).x0 for name, device in band["mirror"] if name != DUMMY)
+        first_real = min(device.sd(0).x0 for name, device in band["mirror"] if name != dummy)
         for net, track_y in tracks.items():
             _horizontal(cell, "m3", TRACK, track_y, first_real - VIA2, spine_x[net] + VIA2 // 2 + 60)
             _via2(cell, spine_x[net], track_y)
@@ -396,9 +414,9 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
         groups.append(cascode_group)
     counts = dict(units)
     counts.update({CASCODE_PREFIX + name: units[name] for name in cascoded})
-    counts[DUMMY] = sum(row.count(DUMMY) for row in placed_rows)
+    counts[dummy] = sum(row.count(dummy) for row in placed_rows)
     expected = {"units": counts, "reference": reference, "groups": groups, "rows": placed_rows,
-                "tolerance": TOLERANCE}
+                "tolerance": TOLERANCE, "dummy": dummy, "own_only": dummy != DUMMY}
     return Mirror(shift(outline_local), pins, ring, placed_rows, expected)
 
 
@@ -436,6 +454,11 @@ def inspect_layout(gds_path, cell_name, expected):
         counts, groups, tolerance, order = _expectation(expected)
     except (KeyError, TypeError, ValueError) as error:
         return {}, [f"{cell_name}: unreadable expectation {expected!r} ({error})"]
+    dummy = expected.get("dummy", DUMMY)
+    if expected.get("own_only", False):
+        units = [unit for unit in units if unit.device in counts]
+        if not units:
+            return {}, [f"{cell_name}: none of the devices {sorted(counts)} is in the layout"]
     problems = []
 
     # unit counts
@@ -451,7 +474,7 @@ def inspect_layout(gds_path, cell_name, expected):
     for number, row in enumerate(layout_rows):
         names = [unit.device for unit in row]
         for end, unit in (("left", row[0]), ("right", row[-1])):
-            if unit.device != DUMMY:
+            if unit.device != dummy:
                 problems.append(f"{cell_name}: row {number} ends on the {end} with {unit.name}, not a dummy")
         if order is not None and number < len(order) and names != order[number]:
             problems.append(f"{cell_name}: row {number} reads {' '.join(names)}, expected {' '.join(order[number])}")

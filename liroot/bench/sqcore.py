@@ -1,0 +1,97 @@
+"""Command bench sqcore: the current path around the quadratic cell, driven by ideal currents."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liroot import measure
+from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
+
+R = 50e3
+FULL_SCALE = 10e-6 * 2.5 ** 0.5
+QUARTER = 5e-6
+START = 2e-6
+STOP = 59e-6
+STEP = 1e-6
+POINTS = 58
+PROBE = 20e-6
+
+# cascode biases until the bias block is built: VCM and VCP below VDD, VCN above VSS
+VCM_DROP = 3.0
+VCP_DROP = 2.1
+VCN = 1.6
+
+DECK = """\
+Liroot sqrt_core bench
+.include "{header}"
+.include "{netlist}"
+
+Xdut IIN IQ IOUT VCM VCN VCP VDD VSS sqrt_core
+
+* supplies, cascode biases and output
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Vcm VCM 0 {{vdd-{vcm_drop}}}
+Vcp VCP 0 {{vdd-{vcp_drop}}}
+Vcn VCN 0 {vcn}
+Vout IOUT VSS 3.0
+
+* quarter-scale current and the input current drawn from M6
+Iq VDD IQ {quarter}
+Iin IIN VSS {start}
+
+.dc Iin {start} {stop} {step}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+* the block sinks iout from Vout's plus terminal, and VDD delivers the supply current
+let iout = -i(vout)
+let idd = -i(vdd)
+wrdata {table} iout idd
+.endc
+.end
+"""
+
+
+def write_deck(folder, header, netlist):
+    deck = folder / "sqcore.sp"
+    deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                                vcm_drop=VCM_DROP, vcp_drop=VCP_DROP, vcn=VCN, quarter=QUARTER,
+                                start=START, stop=STOP, step=STEP, table="sqcore_sweep.txt"))
+    return deck
+
+
+def figures(columns):
+    """Transfer error, supply current and the output at 20 uA from the sweep's columns."""
+    if list(columns) != ["i-sweep", "iout", "idd"]:
+        raise measure.MeasureError(f"columns {' '.join(columns)}, not i-sweep iout idd")
+    i_in, iout, idd = columns["i-sweep"], columns["iout"], columns["idd"]
+    if len(i_in) != POINTS:
+        raise measure.MeasureError(f"{len(i_in)} rows, not {POINTS}")
+    error = measure.transfer_error_pct(i_in, iout, R, FULL_SCALE, START, STOP)
+    index = int(np.argmin(np.abs(i_in - PROBE)))
+    if abs(i_in[index] - PROBE) > measure.SWEEP_TOLERANCE * PROBE:
+        raise measure.MeasureError(f"the sweep has no point at {PROBE:g} A")
+    return {"transfer_error_pct": error, "idd_ua": float(np.max(idd)) * 1e6,
+            "out_20u_ua": float(iout[index]) * 1e6}
+
+
+def main():
+    try:
+        folder, header, netlist = signoff_paths()
+        table = simulate(write_deck(folder, header, netlist), "sqcore_sweep.txt")
+        result = figures(measure.read_table(table, min_rows=POINTS))
+    except (OSError, SimulationError, measure.MeasureError) as error:
+        print(f"sqcore: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

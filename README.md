@@ -21,6 +21,7 @@ based on the MOS translinear principle, section 2). The specification is
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/` |
 | quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | signed off with the bench `core` and the row `quadratic_law` |
+| current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | signed off with the bench `sqcore` over corners and 40 samples (doc/sqrt_core.rst) |
 
 Every primitive has a sample cell that is signed off on its own (doc/primitives.rst). Everything not built yet is a row of `signoff/pending`.
 
