@@ -24,8 +24,8 @@ def primitive_cells(modules=PRIMITIVES):
 def block_cells():
     w, l = sizing.quadratic_cell_size()
     yield quadratic_cell.draw(w, l), Sample(sizing.quadratic_cell_netlist())
-    core = sqrt_core.draw()
-    yield core, Sample(sizing.sqrt_core_netlist(), core.expected)
+    core, checks = sqrt_core.draw()
+    yield core, Sample(sizing.sqrt_core_netlist(), checks)
 
 
 def write_cell(build, cell, sample):

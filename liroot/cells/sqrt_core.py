@@ -28,7 +28,7 @@ BLOCK_SPACE = 3000    # between blocks side by side
 FLOORPLAN = [[("sink", 2), ("quadratic", None)], [("source", 1)], [("signal", 1)]]
 
 
-def _draw_block(cell, name, rows, x, y):
+def _draw_block(cell, checks, name, rows, x, y):
     """Draw one block with its outline's lower left at (x, y) um; return outline and pins by net."""
     if name == "quadratic":
         w, l = sizing.quadratic_cell_size()
@@ -40,7 +40,7 @@ def _draw_block(cell, name, rows, x, y):
     kind, (w, l), units, reference, cascode, cascode_size, nets = sizing.CORE_MIRRORS[name]
     drawn = mirror.draw(cell, x, y, kind, w, l, units, reference=reference, rows=rows, cascode=cascode,
                         cascode_size=cascode_size, dummy=DUMMIES[name])
-    cell.expected.setdefault("mirror", []).append(drawn.expected)
+    checks.setdefault("mirror", []).append(drawn.expected)
     return drawn.outline, {nets[key]: pin for key, pin in drawn.pins.items()}
 
 
@@ -49,8 +49,9 @@ def _via2(cell, x, y):
 
 
 def draw():
+    """The block and what its primitives' layout checks expect of it."""
     cell = Cell(NAME)
-    cell.expected = {}
+    checks = {}
 
     # rows of blocks, each row followed by a channel with one metal 3 track for each pin in it
     placed = []
@@ -59,7 +60,7 @@ def draw():
         x = 0
         blocks = []
         for name, rows in row:
-            outline, pins = _draw_block(cell, name, rows, x / 1000, y / 1000)
+            outline, pins = _draw_block(cell, checks, name, rows, x / 1000, y / 1000)
             blocks.append((outline, pins))
             x = outline.x1 + BLOCK_SPACE
             x = (x // 10) * 10
@@ -104,4 +105,4 @@ def draw():
         cell.box("m2", rect)
         if net in PORTS:
             cell.label(net, "m2", Rect(rect.x0, high, rect.x1, high + 500))
-    return cell
+    return cell, checks
