@@ -9,6 +9,10 @@ from pathlib import Path
 import numpy
 
 HERE = Path(__file__).resolve().parent
+# the program runs as a script from the repository, so the package sits one folder up
+sys.path.insert(0, str(HERE.parent))
+from liroot import kit  # noqa: E402
+
 DECK = HERE / "nfet_g5v0d10v5.sp"
 RESULT = HERE / "nfet_g5v0d10v5_tt.toml"
 COMMAND = "python3 characterisation/nfet_g5v0d10v5.py"
@@ -22,26 +26,7 @@ PROBE_CURRENTS = (2e-6, 20e-6, 50e-6)
 OUTPUT = "nfet_g5v0d10v5.dat"
 
 # signoff's tt header, PDK_ROOT left for ngspice to expand
-HEADER = """\
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-"""
+HEADER = kit.header()
 
 
 def node(w, l):

@@ -14,7 +14,8 @@ before Magic runs, and a missing or unreadable GDS is a failure of the check.
 ``make layouts`` builds every sample cell into ``build/gds`` with its
 schematic and a manifest of what its checks expect, and draws a picture of
 each into ``build/pictures``. ``make check-layout`` runs the checks on every
-built cell. Each sample cell is in the sign-off configuration, so DRC, LVS and
+built cell, and ``python3 -m liroot.layout.check build --cell CELL`` prints the
+figures they read from one cell. Each sample cell is in the sign-off configuration, so DRC, LVS and
 extraction are proven for every primitive on its own. Units of matched devices
 are instances named ``DEVICE_INDEX`` (``DUMMY_INDEX`` for dummies), which
 Magic writes into the GDS as property 61, so a check groups them by name and

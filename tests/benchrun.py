@@ -6,27 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from liroot import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 
-TT_HEADER = """\
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/continuous/models_bjt.spice
-.include {kit}/continuous/models_diodes.spice
-.include {kit}/continuous/models_resistors.spice
-.include {kit}/continuous/models_capacitors.spice
-.include {kit}/corners/tt.spice
-.include {kit}/corners/tt/specialized_cells.spice
-.include {kit}/rescap/res_typical__cap_typical.spice
-.include {kit}/rescap/res_typical__cap_typical__lin.spice
+TT_HEADER = kit.header(kit_root="{kit_root}") + """\
 .option seed=1
 .temp 27
 .param vdd=5.0
@@ -40,7 +24,7 @@ def run_bench(folder, netlist, module="liroot.bench.core"):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
     header = folder / "header.spice"
-    header.write_text(TT_HEADER.format(kit=Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")))
+    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
 
     # ngspice start-up as in signoff: one thread, HSPICE compatibility for the kit
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")

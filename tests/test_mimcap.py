@@ -74,10 +74,10 @@ def test_centroid_by_hand(built):
 
 def test_report(built):
     gds, _ = built
-    result = subprocess.run([sys.executable, "-m", "liroot.layout.mimcap", str(gds)],
+    result = subprocess.run([sys.executable, "-m", "liroot.layout.check", str(Path(gds).parents[1]), "--cell", CELL],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "centroid A: (19.220, 18.700) um" in result.stdout
+    assert f"{CELL}: centroid A: (19.220, 18.700) um" in result.stdout
 
 
 # edited layouts

@@ -192,7 +192,7 @@ def test_arrangement_centres_every_device(units, rows):
 
 
 def test_command_line(built):
-    command = [sys.executable, "-m", "liroot.layout.mirror", "check", str(built / "gds" / "mirror_p14c.json")]
+    command = [sys.executable, "-m", "liroot.layout.check", str(built), "--cell", "mirror_p14c"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "centroid COUT: (22.390, 10.350) um" in result.stdout

@@ -239,7 +239,7 @@ def test_command_line(built):
     gds, _ = built["pair_xq"]
     manifest = Path(gds).with_suffix(".json")
     assert json.loads(manifest.read_text())["checks"]["pair"]["units"]["DUMMY"] == 4
-    result = subprocess.run([sys.executable, "-m", "liroot.layout.pair", str(manifest)],
+    result = subprocess.run([sys.executable, "-m", "liroot.layout.check", str(manifest.parents[1]), "--cell", "pair_xq"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "centroid A: (8.280, 12.020) um" in result.stdout

@@ -7,31 +7,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from liroot import kit
 from liroot.layout import resistor
 from liroot.layout.magic import Cell, LayoutError, write_gds
 from liroot.layout.units import INSTANCE_NAME
 
 NAME = "res_50k"
 
-HEADER = """.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include {c}/continuous/parameters_fet_tt.spice
-.include {c}/continuous/parameters_res_nom.spice
-.include {c}/continuous/parameters_cap_nom.spice
-.include {c}/continuous/models_global.spice
-.include {c}/continuous/models_fet.spice
-.include {c}/continuous/models_bjt.spice
-.include {c}/continuous/models_diodes.spice
-.include {c}/continuous/models_resistors.spice
-.include {c}/continuous/models_capacitors.spice
-.include {c}/corners/tt.spice
-.include {c}/corners/tt/specialized_cells.spice
-.include {c}/rescap/res_typical__cap_typical.spice
-.include {c}/rescap/res_typical__cap_typical__lin.spice
-"""
 
 
 @pytest.fixture(scope="module")
@@ -93,10 +75,9 @@ def test_resistance_by_hand(built):
 
 def test_schematic_in_ngspice(built, tmp_path):
     """ngspice reads the sample's schematic at tt as the hand figure above."""
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
     (tmp_path / "cell.spice").write_text(built[1].netlist)
     deck = tmp_path / "r.sp"
-    deck.write_text("* res_50k at 1 uA, tt\n" + HEADER.format(c=kit) + f"""
+    deck.write_text("* res_50k at 1 uA, tt\n" + kit.header(kit_root=os.environ["PDK_ROOT"]) + f"""
 .include {tmp_path / 'cell.spice'}
 X1 a 0 0 {NAME}
 I1 0 a 1u

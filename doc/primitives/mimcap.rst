@@ -75,7 +75,8 @@ Layout check
 
 ``check_layout`` reads the units back from the GDS, sorts their centres into
 rows and columns (centres within 1 um share one), and reports each device's
-centroid. ``python3 -m liroot.layout.mimcap BUILD/gds/CELL.gds`` prints the
+centroid. ``python3 -m liroot.layout.check build
+--cell CELL`` prints the
 centroids and the problems. A missing or unreadable GDS, a missing cell or a
 cell without units fails.
 

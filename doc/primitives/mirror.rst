@@ -78,7 +78,8 @@ units, an unknown device, two odd counts, or units that do not fill the rows.
 The sample cells are mirror_n14, a 1:4 nfet mirror of 3/4 units (ports IN, OUT
 and VSS), and mirror_p14c, a cascoded 1:4 pfet mirror of 3/4 units in an
 n-well ring inside a substrate ring (ports IN, OUT, VB, VDD and VSS). The
-check ``python3 -m liroot.layout.mirror check build/gds/CELL.json`` prints the
+check ``python3 -m liroot.layout.check build
+--cell CELL`` prints the
 centroids it computed. It reads the units back from the GDS and confirms:
 
 .. list-table::

@@ -89,8 +89,8 @@ Layout check
 ------------
 
 ``check_layout`` reads the units back from the GDS and sorts them into rows by
-the y of their centres, bottom row first. ``python3 -m liroot.layout.pair
-BUILD/gds/CELL.json`` runs it on a built cell and prints the centroid of each
+the y of their centres, bottom row first. ``python3 -m liroot.layout.check build
+--cell CELL`` runs it on a built cell and prints the centroid of each
 side (8.280, 12.020 um for both in ``pair_xq``). A missing or unreadable GDS, a
 missing cell or a cell without units fails.
 

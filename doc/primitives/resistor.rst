@@ -93,7 +93,8 @@ Layout check
 
 ``check_layout`` reads the strips back from the GDS by their instance names and
 measures each body as the poly under both the poly resistor marker (66/13) and
-urpm (79/20). ``python3 -m liroot.layout.resistor check BUILD/gds/CELL.json``
+urpm (79/20). ``python3 -m liroot.layout.check build
+--cell CELL``
 runs it on a built cell and prints every strip's width and length. A missing or
 unreadable GDS, a missing cell or a cell without units fails.
 

@@ -1,9 +1,10 @@
-"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR].
+"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR] [--cell CELL].
 
 Every cell's guard rings are checked, and each primitive named in the cell's manifest runs its
-own check_layout on the GDS.
+own check on the GDS. The figures each check reads (centroids, strip lengths) are printed too.
 """
 
+import argparse
 import importlib
 import json
 import sys
@@ -12,31 +13,49 @@ from pathlib import Path
 from liroot.layout import guard
 
 
+def figure_lines(figures):
+    if isinstance(figures, dict):
+        return [f"centroid {name}: ({x:.3f}, {y:.3f}) um" for name, (x, y) in figures.items()]
+    return [str(figure) for figure in figures]
+
+
 def check_cell(manifest_path):
+    """Cell name, the lines of figures its checks read, and its problems."""
     manifest = json.loads(Path(manifest_path).read_text())
     gds = str(Path(manifest_path).with_suffix(".gds"))
     name = manifest["cell"]
-    problems = guard.check_rings(gds, name, manifest["rings"])
+    rings, problems = guard.inspect_rings(gds, name, manifest["rings"])
+    lines = [f"ring {number}: {guard.box_text(box)}" for number, box in enumerate(rings, 1)]
     for module_name, expected in manifest["checks"].items():
         module = importlib.import_module(f"liroot.layout.{module_name}")
         # a block with several instances of one primitive lists an expectation for each
         for each in expected if isinstance(expected, list) else [expected]:
-            problems += module.check_layout(gds, name, each)
-    return name, problems
+            figures, found = module.inspect(gds, name, each)
+            lines += figure_lines(figures)
+            problems += found
+    return name, lines, problems
 
 
-def main(argv):
-    build = Path(argv[0] if argv else "build")
-    manifests = sorted((build / "gds").glob("*.json"))
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m liroot.layout.check")
+    parser.add_argument("build", nargs="?", default="build")
+    parser.add_argument("--cell", help="check this cell only, and print the figures its checks read")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.build) / "gds"
+    manifests = sorted(folder.glob(f"{arguments.cell or '*'}.json"))
     if not manifests:
-        print(f"no built cells under {build / 'gds'}")
+        print(f"no built cells under {folder}")
         return 1
     failed = 0
     for path in manifests:
         try:
-            name, problems = check_cell(path)
-        except (OSError, ValueError, KeyError, TypeError, ImportError) as error:
-            name, problems = path.stem, [f"unreadable manifest: {error}"]
+            name, lines, problems = check_cell(path)
+        except (OSError, ValueError, KeyError, TypeError, ImportError, AttributeError) as error:
+            name, lines, problems = path.stem, [], [f"unreadable manifest: {error}"]
+        if arguments.cell:
+            for line in lines:
+                print(f"{name}: {line}")
         for problem in problems:
             print(f"{name}: {problem}")
         print(f"{name}: {'FAIL' if problems else 'pass'}")
@@ -46,4 +65,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -174,7 +174,7 @@ def _shapes(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def _box_text(box):
+def box_text(box):
     return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um"
 
 
@@ -206,7 +206,7 @@ def inspect_rings(gds_path, cell_name, expected):
         if polygon.holes() > 0:
             rings.append(box.to_dtype(layout.dbu))
         elif max(box.width(), box.height()) > limit:
-            problems.append(f"{cell_name}: open ring at {_box_text(box.to_dtype(layout.dbu))}")
+            problems.append(f"{cell_name}: open ring at {box_text(box.to_dtype(layout.dbu))}")
     rings.sort(key=lambda box: (box.left, box.bottom, box.right, box.top))
 
     # count against the cell's own figure
@@ -232,7 +232,7 @@ def main(argv=None):
 
     rings, problems = inspect_rings(arguments.gds, arguments.cell, arguments.expected)
     for number, box in enumerate(rings, 1):
-        print(f"ring {number}: {_box_text(box)}")
+        print(f"ring {number}: {box_text(box)}")
     for problem in problems:
         print(f"problem: {problem}")
     return 1 if problems else 0

@@ -1,11 +1,7 @@
 """cap_mim_m3_1 arrays: unit capacitors in a grid, common centroid, dummy ring, and the array check."""
 
-import argparse
-import json
 import math
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from liroot.layout import guard
 from liroot.layout.magic import Cell, LayoutError, Rect, Sample, nm, subckt
@@ -383,20 +379,5 @@ def check_layout(gds_path, cell_name, expected):
     return inspect_array(gds_path, cell_name, expected)[1]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m liroot.layout.mimcap",
-                                     description="check a built MIM array and print its centroids")
-    parser.add_argument("gds", help="BUILD/gds/CELL.gds, with the manifest CELL.json beside it")
-    arguments = parser.parse_args(argv)
-
-    manifest = json.loads(Path(arguments.gds).with_suffix(".json").read_text())
-    centroids, problems = inspect_array(arguments.gds, manifest["cell"], manifest["checks"]["mimcap"])
-    for device, (cx, cy) in centroids.items():
-        print(f"centroid {device}: ({cx:.3f}, {cy:.3f}) um")
-    for problem in problems:
-        print(f"problem: {problem}")
-    return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+# what liroot.layout.check prints for a cell
+inspect = inspect_array

@@ -1,11 +1,7 @@
 """Ratioed current mirror of unit devices on a common centroid, with dummies and cascodes, and its check."""
 
-import argparse
-import json
 import re
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from liroot.layout import guard
 from liroot.layout.magic import (DEVICES, PITCH_EXTRA_NM, STRIP_NM, LayoutError, Rect, Sample, check_device,
@@ -545,27 +541,5 @@ SAMPLES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m liroot.layout.mirror")
-    commands = parser.add_subparsers(dest="command", required=True)
-    check = commands.add_parser("check", help="unit counts, dummies and centroids of a built mirror")
-    check.add_argument("manifest", help="the cell's manifest, build/gds/CELL.json")
-    arguments = parser.parse_args(argv)
-
-    try:
-        manifest = json.loads(Path(arguments.manifest).read_text())
-        name, expected = manifest["cell"], manifest["checks"]["mirror"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        print(f"problem: unreadable manifest {arguments.manifest}: {error}")
-        return 1
-    gds = str(Path(arguments.manifest).with_suffix(".gds"))
-    centroids, problems = inspect_layout(gds, name, expected)
-    for device, (cx, cy) in centroids.items():
-        print(f"centroid {device}: ({cx:.3f}, {cy:.3f}) um")
-    for problem in problems:
-        print(f"problem: {problem}")
-    return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+# what liroot.layout.check prints for a cell
+inspect = inspect_layout

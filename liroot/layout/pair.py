@@ -1,10 +1,6 @@
 """Common-centroid pair with dummies (ABBA row or cross-quad), and its placement check."""
 
-import argparse
-import json
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from liroot.layout import guard, units
 from liroot.layout.magic import Cell, Device, LayoutError, Rect, Sample, check_device, nm, subckt
@@ -355,20 +351,5 @@ def check_layout(gds_path, cell_name, expected):
     return inspect_pair(gds_path, cell_name, expected)[1]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m liroot.layout.pair",
-                                     description="check a built pair from its manifest (build/gds/CELL.json)")
-    parser.add_argument("manifest")
-    arguments = parser.parse_args(argv)
-    path = Path(arguments.manifest)
-    manifest = json.loads(path.read_text())
-    centroids, problems = inspect_pair(str(path.with_suffix(".gds")), manifest["cell"], manifest["checks"]["pair"])
-    for name, (x, y) in sorted(centroids.items()):
-        print(f"centroid {name}: ({x:.3f}, {y:.3f}) um")
-    for problem in problems:
-        print(f"problem: {problem}")
-    return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+# what liroot.layout.check prints for a cell
+inspect = inspect_pair

@@ -1,11 +1,7 @@
 """res_xhigh_po array: equal strips in a row, wired in series or in parallel, dummy strips at both ends."""
 
-import argparse
-import json
 import re
-import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -246,6 +242,9 @@ class Strip:
     width: float
     length: float  # body between its contacts, um
 
+    def __str__(self):
+        return f"{self.name}: x = {self.x:.3f} um, w = {self.width:.3f} um, l = {self.length:.3f} um"
+
 
 def _region(layout, cell, layer):
     index = layout.find_layer(*layer)
@@ -361,27 +360,5 @@ def check_layout(gds_path, cell_name, expected):
     return inspect_array(gds_path, cell_name, expected)[1]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m liroot.layout.resistor")
-    commands = parser.add_subparsers(dest="command", required=True)
-    check = commands.add_parser("check", help="measure the strips of a built cell against its manifest")
-    check.add_argument("manifest", help="build/gds/CELL.json")
-    arguments = parser.parse_args(argv)
-
-    path = Path(arguments.manifest)
-    try:
-        manifest = json.loads(path.read_text())
-        cell, expected = manifest["cell"], manifest["checks"]["resistor"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        print(f"problem: unreadable manifest {path}: {error}")
-        return 1
-    strips, problems = inspect_array(str(path.with_suffix(".gds")), cell, expected)
-    for strip in strips:
-        print(f"{strip.name}: x = {strip.x:.3f} um, w = {strip.width:.3f} um, l = {strip.length:.3f} um")
-    for problem in problems:
-        print(f"problem: {problem}")
-    return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+# what liroot.layout.check prints for a cell
+inspect = inspect_array
