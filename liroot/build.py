@@ -9,7 +9,7 @@ from liroot import sizing
 from liroot.cells import quadratic_cell, sqrt_core
 from liroot.layout.magic import Cell, Sample, write_gds
 
-# each primitive module has SAMPLES, its test cells, and check_layout
+# each primitive module has SAMPLES (its test cells), check_layout and inspect
 PRIMITIVES = ["guard", "mirror", "pair", "resistor", "mimcap"]
 
 

@@ -94,8 +94,7 @@ def draw():
     top = max(high for _, high in reach.values()) + RING_CLEAR
     outer = Rect(-RING_CLEAR, -RING_CLEAR, vertical_x[NETS[-1]] + RING_CLEAR, top)
     guard.substrate_ring(cell, outer)
-    low, high = reach["VSS"]
-    reach["VSS"] = (outer.y0, high)
+    reach["VSS"] = (outer.y0, reach["VSS"][1])
     cell.via_stack(Rect(vertical_x["VSS"] - 130, outer.y0 - 130, vertical_x["VSS"] + 130, outer.y0 + 130), "m1", "m2")
 
     # side channel, with the ports labelled at the top of their verticals
