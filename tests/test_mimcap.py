@@ -119,6 +119,21 @@ def test_centroid_limit(built, tmp_path, dx, passes):
         assert problems == [f"{CELL}: centroids of A and B are 0.055 um apart, more than 0.05 um"]
 
 
+@pytest.mark.parametrize("dy, passes", [(0.09, True), (0.11, False), (-0.09, True), (-0.11, False)])
+def test_centroid_limit_in_y(built, tmp_path, dy, passes):
+    # A_0 at y = 14.1 um moved by dy puts A's centroid at 18.7 + dy / 2 um while B's stays at 18.7 um,
+    # so the distance is 0.045 or 0.055 um against 0.05 um. The rows stay within their 1 um snap.
+    gds, expected = built
+    path = edited(gds, tmp_path, lambda instances: move(instances, "A_0", 0, dy))
+    centroids, problems = mimcap.inspect_array(path, CELL, expected)
+    assert centroids["A"] == pytest.approx((19.22, 18.7 + dy / 2), abs=1e-6)
+    assert centroids["B"] == pytest.approx((19.22, 18.7), abs=1e-6)
+    if passes:
+        assert problems == []
+    else:
+        assert problems == [f"{CELL}: centroids of A and B are 0.055 um apart, more than 0.05 um"]
+
+
 # bad inputs
 
 def test_missing_gds_fails(built, tmp_path):

@@ -44,9 +44,9 @@ def problems_of(built, tmp_path, name, change):
     return mirror.check_layout(path, name, manifest(built, name)["checks"]["mirror"])
 
 
-def move(unit, dx_um):
+def move(unit, dx_um, dy_um=0.0):
     def change(layout, instances):
-        instances[unit].transform(db.Trans(round(dx_um / layout.dbu), 0))
+        instances[unit].transform(db.Trans(round(dx_um / layout.dbu), round(dy_um / layout.dbu)))
     return change
 
 
@@ -87,6 +87,30 @@ def test_centroid_tolerance(built, tmp_path, shift, passes):
     # a quarter of the shift against 0.05 um
     problems = problems_of(built, tmp_path, "mirror_n14", move("OUT_1", shift))
     assert (problems == []) == passes, problems
+
+
+@pytest.mark.parametrize("unit, device, reference, row_y, other", [("OUT_1", "OUT", "REF", 4.3, "COUT"),
+                                                                    ("COUT_2", "COUT", "CREF", 10.35, "OUT")])
+@pytest.mark.parametrize("shift, passes", [(0.196, True), (0.204, False), (-0.196, True), (-0.204, False)])
+def test_centroid_tolerance_in_y(built, tmp_path, unit, device, reference, row_y, other, shift, passes):
+    # pfet w = 3 units are 4.0 um high (w + 1.0), so a box centre is 2.0 um above its row. The n-well
+    # reaches 0.6 um below the ring's centre line and the first bar's lower edge is 0.9 um above it,
+    # so the bar's centre is 0.6 + 0.9 + 0.15 = 1.65 um up the outline and the mirror row 0.65 um
+    # higher: 2.3 um, centres at 4.3 um. The cascode row adds the unit, 0.7 um to the rail track,
+    # 0.7 um to the VB bar and 0.65 um to the row: 8.35 um, centres at 10.35 um.
+    # One of four units moved by d puts its device's centroid d / 4 off the reference's, so 0.196 um
+    # gives 0.049 um and 0.204 um gives 0.051 um against 0.05 um.
+    # A unit moved by more than 0.01 um also leaves its row, and the row check reports a third row.
+    path = edit(built, tmp_path, "mirror_p14c", move(unit, 0, shift))
+    expected = manifest(built, "mirror_p14c")["checks"]["mirror"]
+    centroids, problems = mirror.inspect_layout(path, "mirror_p14c", expected)
+    assert centroids[reference][1] == pytest.approx(row_y, abs=1e-6)
+    assert centroids[device][1] == pytest.approx(row_y + shift / 4, abs=1e-6)
+    assert says(problems, f"centroid of {device}") != passes, problems
+    if not passes:
+        assert says(problems, f"by (+0.000, {shift / 4:+.3f}), more than 0.05 um"), problems
+    assert not says(problems, f"centroid of {other}"), problems
+    assert says(problems, "3 rows of units, expected 2"), problems
 
 
 def test_cascode_centroid_checked(built, tmp_path):

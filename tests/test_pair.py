@@ -36,10 +36,10 @@ def edit(source, target, cell_name, change):
     return str(target)
 
 
-def move(name, dx_um):
+def move(name, dx_um, dy_um=0.0):
     def change(layout, instances):
         instance = instances[name]
-        instance.transform(db.Trans(round(dx_um / layout.dbu), 0))
+        instance.transform(db.Trans(round(dx_um / layout.dbu), round(dy_um / layout.dbu)))
     return change
 
 
@@ -105,6 +105,22 @@ def test_broken_layout_fails(built, tmp_path, name, change, texts):
     problems = pair.check_layout(broken, name, expected)
     for text in texts:
         assert fails_with(problems, text), problems
+
+
+# A_0 (bottom row) or B_1 (top row) moved by d in y moves its device's centroid from 12.02 um
+# (see the hand figure above) by d / 2: 0.049 um for 0.098 um and 0.051 um for 0.102 um.
+# A unit moved by more than 0.01 um also leaves its row, and the row check reports a third row.
+@pytest.mark.parametrize("name, moved, other", [("A_0", "A", "B"), ("B_1", "B", "A")])
+@pytest.mark.parametrize("shift, passes", [(0.098, True), (-0.098, True), (0.102, False), (-0.102, False)])
+def test_centroid_tolerance_in_y(built, tmp_path, name, moved, other, shift, passes):
+    gds, expected = built["pair_xq"]
+    broken = edit(gds, tmp_path / "pair_xq.gds", "pair_xq", move(name, 0, shift))
+    centroids, problems = pair.inspect_pair(broken, "pair_xq", expected)
+    assert centroids[moved][1] - centroids[other][1] == pytest.approx(shift / 2, abs=1e-6)
+    assert fails_with(problems, "centroids of A") != passes, problems
+    if not passes:
+        assert fails_with(problems, f"{moved} (8.280, {12.02 + shift / 2:.3f})"), problems
+    assert fails_with(problems, "3 rows of units, expected 2"), problems
 
 
 def test_units_of_another_size_fail(built, tmp_path):

@@ -159,6 +159,36 @@ def test_unequal_length(tmp_path, other, spread):
         assert has(problems, f"R_1 is {other:.3f} um long"), problems
 
 
+def widen(name, delta_nm):
+    """One strip on a copy of its cell, with the right edge of its poly and poly.res shapes moved by delta_nm."""
+    def change(layout, instances):
+        step = round(delta_nm / 1000 / layout.dbu)
+        instance = instances[name]
+        source = layout.cell(instance.cell_index)
+        copy = layout.create_cell(f"{source.name}_{name}")
+        copy.copy_shapes(source)
+        for layer in (resistor.POLY, resistor.POLY_RES):
+            shapes = copy.shapes(layout.find_layer(*layer))
+            for shape in list(shapes.each()):
+                box = shape.box
+                shapes.replace(shape, db.Box(box.left, box.bottom, box.right + step, box.top))
+        instance.cell_index = copy.cell_index()
+    return change
+
+
+@pytest.mark.parametrize("name, delta_nm", [("R_1", 0), ("R_1", 1), ("R_1", -1), ("DUMMY_0", 1), ("DUMMY_1", -1)])
+def test_strip_width(built, tmp_path, name, delta_nm):
+    # Every body must be drawn at w = 1.41 um to the nm, so one database unit either way fails.
+    # The generator draws each kit width only, so the odd strip is an edited copy.
+    strips, problems = resistor.inspect_array(edited(built, tmp_path, widen(name, delta_nm)), NAME, expected(built))
+    width = (1410 + delta_nm) / 1000
+    assert {strip.name: strip.width for strip in strips}[name] == pytest.approx(width, abs=1e-9)
+    if delta_nm == 0:
+        assert problems == []
+    else:
+        assert problems == [f"{NAME}: {name} is {width:.3f} um wide, expected 1.410 um"]
+
+
 # bad inputs
 
 def test_missing_and_garbled_gds(built, tmp_path):
