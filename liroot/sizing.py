@@ -215,6 +215,12 @@ SINK_UNITS = {"MNQ": 2, "MNS": 8, "MNP": 2}
 SOURCE_UNITS = {"MPQ": 2, "MPS": 8, "MP5": 2}
 CORE_PORTS = ["IIN", "IQ", "IOUT", "VCM", "VCN", "VCP", "VDD", "VSS"]
 
+# A pfet cascode with more than 3 V across it draws body current at ff and 5.5 V (19 % at L = 2 um,
+# characterisation/pfet_cascode_body.sp), so it must be at least 4 um long.
+VDD_MAX = 5.5
+BODY_CURRENT_VOLTS = 3.0
+BODY_CURRENT_LENGTH = 4.0
+
 # the mirrors as the layout draws them: kind, unit, units, reference, cascoded, cascode size, nets
 CORE_MIRRORS = {
     "signal": ("pfet_g5v0d10v5", SIGNAL_UNIT, SIGNAL_UNITS, "M6", ["M7", "M13"], SIGNAL_CASCODE,
@@ -224,6 +230,60 @@ CORE_MIRRORS = {
     "source": ("pfet_g5v0d10v5", SOURCE_UNIT, SOURCE_UNITS, "MPQ", True, SOURCE_CASCODE,
                {"IN": "PQ", "MPS": "Y", "MP5": "IOUT", "VB": "VCP", "RAIL": "VDD"}),
 }
+
+
+def check_cascode(kind, length, across):
+    """SizingError if a pfet cascode with more than 3 V across it is shorter than 4 um."""
+    if kind.startswith("pfet") and across > BODY_CURRENT_VOLTS and length < BODY_CURRENT_LENGTH - 1e-9:
+        raise SizingError(f"{kind} cascode L {length:g} um has {across:.2f} V across it, so it must be at least "
+                          f"{BODY_CURRENT_LENGTH:g} um long to keep body current out")
+
+
+def lowest_drain_voltages(kp=None, vth=None):
+    """Lowest voltage of each net that a cascoded output of the core drives, at i_in = 2 uA."""
+    if kp is None or vth is None:
+        kp, vth = device_model()
+    w, l = quadratic_cell_size(kp, vth)
+    return {"X": vgs(I_IN_MIN, w, l, kp, vth), "Y": stack_voltage(w, l, kp, vth, i_in=I_IN_MIN), "IOUT": V_IOUT}
+
+
+def core_cascodes(mirrors=None, kp=None, vth=None):
+    """Each pfet cascoded output of the core as (mirror, net, volts across, cascode L), checked.
+
+    The cascode's source is taken at VDD_MAX, which overstates the voltage across it by the unit's own
+    drop, and a cascode over a diode-connected reference is left out, since it has about one VGS across it.
+    """
+    mirrors = CORE_MIRRORS if mirrors is None else mirrors
+    lowest = lowest_drain_voltages(kp, vth)
+    found = []
+    for name, (kind, _, units, reference, cascode, cascode_size, nets) in mirrors.items():
+        if not kind.startswith("pfet") or not cascode:
+            continue
+        outputs = [unit for unit in units if unit != reference]
+        for output in outputs if cascode is True else cascode:
+            net = nets[output]
+            if net not in lowest:
+                raise SizingError(f"{name} mirror: no lowest voltage is known for net {net} of {output}")
+            across = VDD_MAX - lowest[net]
+            check_cascode(kind, cascode_size[1], across)
+            found.append((name, net, across, cascode_size[1]))
+    return found
+
+
+def core_supply(quarter, i_in):
+    """Hand sum of the core's branches from VDD, in A, for a quarter-scale input into IQ."""
+    sink, source, signal = SINK_UNITS, SOURCE_UNITS, SIGNAL_UNITS
+    into_source = quarter * sink["MNP"] / sink["MNQ"]
+    branches = [
+        quarter,
+        i_in,
+        i_in * signal["M7"] / signal["M6"],
+        i_in * signal["M13"] / signal["M6"],
+        into_source,
+        into_source * source["MPS"] / source["MPQ"],
+        into_source * source["MP5"] / source["MPQ"],
+    ]
+    return sum(branches)
 
 
 def sqrt_core_netlist():

@@ -30,14 +30,14 @@ def test_good_table_reads_by_name():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("core_table_missing.txt", "missing"),
-    ("core_table_empty.txt", "empty"),
-    ("core_table_garbled.txt", "fields"),
-    ("core_table_text.txt", "not numeric"),
-    ("core_table_truncated.txt", "fields"),
+    ("core_table_missing.txt", "the table is missing"),
+    ("core_table_empty.txt", "the table is empty"),
+    ("core_table_garbled.txt", "line 3 has 5 fields, the header 2"),
+    ("core_table_text.txt", "is not numeric"),
+    ("core_table_truncated.txt", "line 4 has 1 fields, the header 2"),
     ("core_table_nan.txt", "not finite"),
     ("core_table_unsorted.txt", "does not rise"),
-    ("core_table_no_header.txt", "header"),
+    ("core_table_no_header.txt", "is not a header of vector names"),
 ])
 def test_bad_table_raises(case, message):
     with pytest.raises(MeasureError, match=message):
@@ -122,3 +122,29 @@ def test_output_at_20ua():
     assert measure.output_at(SWEEP, cell_current(), I4, 20e-6) == pytest.approx(expected)
     with pytest.raises(MeasureError, match="no point"):
         measure.output_at(SWEEP, cell_current(), I4, 20.5e-6)
+
+
+# transfer error of the core
+
+def root_sweep(stop=59e-6, points=58, bump=None):
+    i_in = np.linspace(2e-6, stop, points)
+    iout = 9.8e-6 * np.sqrt(i_in * 50e3) + 0.2e-6
+    if bump:
+        index, percent = bump
+        iout[index] += percent / 100 * FULL_SCALE
+    return i_in, iout
+
+
+def test_transfer_error_of_a_bump():
+    i_in, iout = root_sweep(bump=(20, 0.8))
+    assert measure.transfer_error_pct(i_in, iout, 50e3, FULL_SCALE, 2e-6, 59e-6) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("stop, passes", [(59e-6 * (1 - 0.9e-3), True), (59e-6 * (1 - 1.1e-3), False)])
+def test_transfer_error_sweep_must_reach_its_end(stop, passes):
+    i_in, iout = root_sweep(stop)
+    if passes:
+        assert measure.transfer_error_pct(i_in, iout, 50e3, FULL_SCALE, 2e-6, 59e-6) < 1e-9
+    else:
+        with pytest.raises(MeasureError, match="the sweep ends at"):
+            measure.transfer_error_pct(i_in, iout, 50e3, FULL_SCALE, 2e-6, 59e-6)

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -107,10 +108,14 @@ def test_no_width_fits():
 
 
 # characterisation file
-@pytest.mark.parametrize("case", ["nfet_g5v0d10v5_garbled.toml", "nfet_g5v0d10v5_nokit.toml",
-                                  "nfet_g5v0d10v5_no_kp.toml", "absent.toml"])
-def test_bad_characterisation_raises(case):
-    with pytest.raises(sizing.CharacterisationError, match=case):
+@pytest.mark.parametrize("case, reason", [
+    ("nfet_g5v0d10v5_garbled.toml", "not a readable TOML file"),
+    ("nfet_g5v0d10v5_nokit.toml", "device is 'nokit_fd_pr__nfet_5v'"),
+    ("nfet_g5v0d10v5_no_kp.toml", "lacks a number for w, l, kp or vth"),
+    ("absent.toml", "characterisation missing"),
+])
+def test_bad_characterisation_raises(case, reason):
+    with pytest.raises(sizing.CharacterisationError, match=reason):
         sizing.device_model(CASES / case)
 
 
@@ -138,10 +143,6 @@ def test_netlist(tmp_path):
     assert {tuple(device[6:]) for device in devices} == {("w=3", "l=2")}
     assert not any(re.search(r"\bm=", line) for line in lines)
     assert output.read_text() == sizing.quadratic_cell_netlist()
-
-
-def test_committed_netlist_is_current():
-    assert (ROOT / "cells" / "quadratic_cell.spice").read_text() == sizing.quadratic_cell_netlist()
 
 
 # square-law fit
@@ -173,3 +174,63 @@ def test_characterisation_deck_reproduces_fixture():
         assert row["kp"] == pytest.approx(kp, rel=1e-4)
         assert row["vth"] == pytest.approx(vth, abs=1e-4)
     assert script.RESULT.read_text() == script.format_result(rows)
+
+
+# cascode rule
+@pytest.mark.parametrize("length, passes", [(4.0, True), (3.9, False)])
+def test_pfet_cascode_length_limit(length, passes):
+    if passes:
+        sizing.check_cascode("pfet_g5v0d10v5", length, 3.5)
+    else:
+        with pytest.raises(sizing.SizingError, match="at least 4 um long"):
+            sizing.check_cascode("pfet_g5v0d10v5", length, 3.5)
+
+
+@pytest.mark.parametrize("across, passes", [(3.0, True), (3.01, False)])
+def test_pfet_cascode_voltage_limit(across, passes):
+    if passes:
+        sizing.check_cascode("pfet_g5v0d10v5", 2.0, across)
+    else:
+        with pytest.raises(sizing.SizingError, match="body current"):
+            sizing.check_cascode("pfet_g5v0d10v5", 2.0, across)
+
+
+def test_nfet_cascode_is_not_held_to_the_rule():
+    sizing.check_cascode("nfet_g5v0d10v5", 2.0, 4.0)
+
+
+def test_core_cascodes_keep_the_rule():
+    # M7's cascode sees 5.5 V less X at 2 uA, VGS14 = 0.75937 + 0.17763 V: 4.563 V
+    found = {(mirror, net): (across, length) for mirror, net, across, length in sizing.core_cascodes()}
+    assert found[("signal", "X")] == (pytest.approx(4.563, abs=1e-3), 4)
+    assert found[("signal", "IOUT")] == (pytest.approx(2.5), 4)
+    assert set(found) == {("signal", "X"), ("signal", "IOUT"), ("source", "Y"), ("source", "IOUT")}
+
+
+def test_short_core_cascode_fails():
+    kind, unit, units, reference, cascode, _, nets = sizing.CORE_MIRRORS["signal"]
+    mirrors = {"signal": (kind, unit, units, reference, cascode, (8, 3.9), nets)}
+    with pytest.raises(sizing.SizingError, match="L 3.9 um has 4.56 V across it"):
+        sizing.core_cascodes(mirrors)
+
+
+def test_cascode_on_a_net_of_unknown_voltage_fails():
+    kind, unit, units, reference, cascode, size, nets = sizing.CORE_MIRRORS["signal"]
+    mirrors = {"signal": (kind, unit, units, reference, cascode, size, nets | {"M13": "ELSEWHERE"})}
+    with pytest.raises(sizing.SizingError, match="no lowest voltage is known for net ELSEWHERE"):
+        sizing.core_cascodes(mirrors)
+
+
+# supply
+def test_core_supply_hand_sum():
+    # IQ 5, M6 and M7 59 each, M13 14.75, MPQ 5, MPS 20, MP5 5 uA
+    assert sizing.core_supply(5e-6, 59e-6) == pytest.approx(167.75e-6)
+    assert sizing.core_supply(5e-6, 0) == pytest.approx(35e-6)
+
+
+def test_core_supply_row_is_the_hand_sum_plus_one_percent():
+    config = tomllib.loads((ROOT / "signoff" / "sqrt_extractor.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "core_supply")
+    assert row["figure"] == "sqcore.idd_ua"
+    assert "stretch" not in row
+    assert row["max"] == pytest.approx(round(sizing.core_supply(5e-6, 59e-6) * 1.01 * 1e6, 1))

@@ -3,11 +3,11 @@
 import sys
 from pathlib import Path
 
-from liroot import measure
+from liroot import measure, sizing
 from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
 
-I4 = 20e-6
-FULL_SCALE = 10e-6 * 2.5 ** 0.5
+I4 = sizing.I4
+FULL_SCALE = sizing.FULL_SCALE
 STEP = 1e-6
 POINTS = 49
 PROBE = 20e-6
@@ -52,23 +52,27 @@ def write_deck(folder, header, netlist):
     return deck
 
 
+def figures(columns):
+    """Fit error and the output at 20 uA from the sweep's columns."""
+    rows = len(next(iter(columns.values()), []))
+    if list(columns) != ["i-sweep", "i16"] or rows != POINTS:
+        raise measure.MeasureError(f"{rows} rows of {' '.join(columns)}, not {POINTS} rows of i-sweep i16")
+    i_in, i16 = columns["i-sweep"], columns["i16"]
+    return {"fit_error_pct": measure.fit_error_pct(i_in, i16, I4, FULL_SCALE),
+            "out_20u_ua": measure.output_at(i_in, i16, I4, PROBE) * 1e6}
+
+
 def main():
     try:
         folder, header, netlist = signoff_paths()
         table = simulate(write_deck(folder, header, netlist), "core_sweep.txt")
-        columns = measure.read_table(table, min_rows=POINTS)
-        rows = len(next(iter(columns.values())))
-        if list(columns) != ["i-sweep", "i16"] or rows != POINTS:
-            raise measure.MeasureError(f"{table}: {rows} rows of {' '.join(columns)}, not {POINTS} rows of i-sweep i16")
-        i_in, i16 = columns["i-sweep"], columns["i16"]
-        fit = measure.fit_error_pct(i_in, i16, I4, FULL_SCALE)
-        output = measure.output_at(i_in, i16, I4, PROBE)
+        result = figures(measure.read_table(table, min_rows=POINTS))
     except (OSError, SimulationError, measure.MeasureError) as error:
         print(f"core: {error}", file=sys.stderr)
         return 1
 
-    print(f"fit_error_pct = {fit:.4f}")
-    print(f"out_20u_ua = {output * 1e6:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from liroot import measure
+from liroot import measure, sizing
 from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
 
-R = 50e3
-FULL_SCALE = 10e-6 * 2.5 ** 0.5
+R = sizing.R
+FULL_SCALE = sizing.FULL_SCALE
 QUARTER = 5e-6
 START = 2e-6
 STOP = 59e-6
@@ -57,11 +57,13 @@ wrdata {table} iout idd
 """
 
 
-def write_deck(folder, header, netlist):
-    deck = folder / "sqcore.sp"
+def write_deck(folder, header, netlist, name="sqcore", sweep=(START, STOP, STEP)):
+    """The bench's deck in folder, with the input current swept over (start, stop, step)."""
+    deck = folder / f"{name}.sp"
+    start, stop, step = sweep
     deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                                 vcm_drop=VCM_DROP, vcp_drop=VCP_DROP, vcn=VCN, quarter=QUARTER,
-                                start=START, stop=STOP, step=STEP, table="sqcore_sweep.txt"))
+                                start=start, stop=stop, step=step, table=f"{name}_sweep.txt"))
     return deck
 
 

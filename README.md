@@ -19,11 +19,14 @@ based on the MOS translinear principle, section 2). The specification is
 | guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, closed-ring check |
 | ratioed mirror, common-centroid pair | `liroot/layout/mirror.py`, `pair.py` | units, dummies and centroids checked on the GDS |
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
-| sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/` |
-| quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | signed off with the bench `core` and the row `quadratic_law` |
-| current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | signed off with the bench `sqcore` over corners and 40 samples (doc/sqrt_core.rst) |
+| sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/`, and the cascode length rule |
+| quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | passes drc, lvs and pex, and the row `quadratic_law` (bench `core`) at five corners |
+| current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | passes drc, lvs and pex, and the rows `core_transfer_error`, `core_transfer_error_mc` and `core_supply` (bench `sqcore`); bench `zero_input` prints its output at zero input (doc/sqrt_core.rst) |
 
-Every primitive has a sample cell that is signed off on its own (doc/primitives.rst). Everything not built yet is a row of `signoff/pending`.
+Every primitive has a sample cell that passes drc, lvs and pex on its own (doc/primitives.rst). These
+are the project's own rows and checks. The extractor itself is signed off only when `signoff run
+signoff/sqrt_extractor.toml` ends with `SIGNOFF PASS`, and it does not yet: every locked row that
+is not met and everything not built yet is a row of `signoff/pending`.
 
 ## Tools
 
