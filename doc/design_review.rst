@@ -7,10 +7,13 @@ against the requirements (the architecture, section Specification) for ordinary
 operation, for limits, errors and mode changes, and for the current, area and
 time budgets. Every finding was shown with a failing case in numbers, mostly
 from operating points on the kit's models with ideal sources around the part
-under study. The plan now carries a fix for each finding and no requirement was
-eased. The findings are listed below in the order they were raised. The last
-column names the test or signoff row that covers each one or, where the part is
-not built yet, the open row of the pending list that will.
+under study. Those runs were made for the plan and are not kept here, so each
+figure of the first table is marked as from the plan, not reproduced here,
+unless the command that repeats it is named. The plan now carries a fix for
+each finding and no requirement was eased. The findings are listed below in
+the order they were raised. The last column names the test or signoff row that
+covers each one or, where the part is not built yet, the open row of the
+pending list that will.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +29,7 @@ not built yet, the open row of the pending list that will.
      - A plain 0.5/20 PMOS unit moved 3.1 % between 4.5 V and 5.5 V at ss,
        which gave a step of 0.10005 uA at ss_5v5 against the 0.1 uA limit.
        With IREF 2 % low the half span fell to 1.488 uA, under the 1.5 uA
-       limit.
+       limit. These figures are from the plan, not reproduced here.
      - high
      - Every stage from IREF down to the LSB is cascoded, and so is every
        unit. The LSB is set to 0.0978 uA, and the extreme corners carry IREF
@@ -38,7 +41,7 @@ not built yet, the open row of the pending list that will.
    * - The step row ran only at the corners, where the DAC has no mismatch.
      - The 15-to-16 step of a binary DAC has a sigma of sqrt(31) units. With
        a unit sigma of 1.4 %, 85 % of the dies failed the step or the range
-       row.
+       row (from the plan, not reproduced here).
      - high
      - The offset DAC is unary, with 31 cascoded units in strong inversion and
        a unit sigma of at most 0.5 % (the architecture, section Signal path).
@@ -47,47 +50,56 @@ not built yet, the open row of the pending list that will.
    * - The calibration did not say what happens past the ends of a DAC, and
        the M13 fault could not be drawn.
      - M13 at 1/3 needs I4 = 9.35 uA (gain code -12.5), and a dropped I5
-       needs offset code 66.5. A calibration that stops with an error there
-       turns the fault into a crash, which signoff does not count as a catch.
-       A third of a 4-unit M7 is 4/3 of a unit.
+       needs offset code 66.5 (from the plan, not reproduced here). A
+       calibration that stops with an error there turns the fault into a
+       crash, which signoff does not count as a catch. A third of a 4-unit M7
+       is 4/3 of a unit.
      - high
      - Codes are held at their limits, printed and judged by their figures.
        M6 and M7 have 12 units and M13 has 3, so the fault is 4 units (the
        architecture, sections Signal path and Calibration).
      - The fault ``m13_one_third`` (M13 drawn with 4 units), caught by the
-       row ``core_transfer_error`` at 4.70 to 4.84 % in ``signoff run``.
+       row ``core_transfer_error`` at 4.70 to 4.84 % in
+       ``signoff run signoff/sqrt_extractor.toml``.
        ``open:calibration`` with its unit tests at both limits of each DAC,
        and ``open:fault:no_i5``
    * - The I4 source and sink were copied at the wrong drain voltages.
      - The sink's drain sat at 0.95 V against 1.4 V on its diode, which put
        0.27 to 0.53 uA into M14 at vin = 0.1 V (15 to 30 % of the input).
        ss_5v5 then needed I4 of 24.2 to 25.3 uA, above the old 24 uA top of
-       the gain DAC, and ff needed 15.8 uA, below its 16 uA bottom.
+       the gain DAC, and ff needed 15.8 uA, below its 16 uA bottom. These
+       figures are from the plan, not reproduced here.
      - high
      - I4 and its sink are cascoded x4 copies of one trimmed quarter-scale
        current, with at least 12 um2 of gate per unit. M7's drain is held at
-       M6's, and the gain range is now 14.0 to 24.5 uA in 0.7 uA steps.
+       M6's, and the gain range is now 14.0 to 24.5 uA in 0.7 uA steps (the
+       architecture, section Signal path).
      - The rows ``core_transfer_error`` (0.37 to 0.49 % at the five corners)
        and ``core_transfer_error_mc`` (worst of 40 samples 0.67 %) on the
-       extracted ``sqrt_core`` in ``signoff run``, then
+       extracted ``sqrt_core`` in
+       ``signoff run signoff/sqrt_extractor.toml``, then
        ``sqrt_extractor:spec:transfer_error`` at ss_5v5 and ff_5v5 and the
        gain code that ``open:calibration`` prints
    * - The supply estimate was too low.
      - The estimate used i_in = 50 uA and counted I4 once. At ff_5v5 R is
        42.5 kOhm, i_in is 58.8 uA and M7 carries 60.4 uA. With a diode for
        the trimmed I4 and its source and sink copies, the total reached 235
-       to 255 uA against the 250 uA limit.
+       to 255 uA against the 250 uA limit. These figures are from the plan,
+       not reproduced here.
      - high
      - The trimmed current is made at quarter scale and mirrored up x4, and
-       its quarter copy serves as I5. OTA and bias take at most 40 uA, and
-       the budget is made at ff_5v5 with low R (about 198 uA).
+       its quarter copy serves as I5. OTA and bias take at most 40 uA (the
+       architecture, section Bias and the reference current), and the budget
+       is made at ff_5v5 with low R (about 198 uA, from the plan, not
+       reproduced here).
      - ``sqrt_extractor:spec:supply_current`` at every corner
    * - ngspice does not apply tc1 and tc2 of res_xhigh_po.
      - The kit writes the resistor body as a voltage-dependent expression, so
        it reads 51.74 kOhm at -40 C, 27 C and 125 C alike and the temperature
        row and the crossings would look better than they are. With the kit's
        coefficients the fast-hot crossing needs I4 of 13.5 uA and slow-cold
-       needs 27.2 uA, both outside the gain range.
+       needs 27.2 uA, both outside the gain range. These figures are from the
+       plan, not reproduced here.
      - medium
      - Every run away from 27 C scales the sheet resistance by the kit's tc1
        and tc2 explicitly. The crossings that run out of gain range are
@@ -95,10 +107,12 @@ not built yet, the open row of the pending list that will.
      - ``open:study:crossings`` and the stretch row
        ``sqrt_extractor:spec:temperature_error``
    * - The plan claimed a zero output for vin at or below zero.
-     - I16 collapses while I5 stays, so IOUT sources about 5 uA. The sunk
-       output lies between -5 uA and +0.6 uA for a 1 % mismatch between the
-       I4 source and sink, and in the modulator the plate rises to the PMOS
-       compliance.
+     - I16 collapses while I5 stays, so IOUT sources about 5 uA (4.98 uA on
+       the extracted quadratic cell with no source/sink excess, from
+       ``signoff sim signoff/sqrt_extractor.toml zero_input --corner tt``).
+       The sunk output lies between -5 uA and +0.6 uA for a 1 % mismatch
+       between the I4 source and sink (from the plan, not reproduced here),
+       and in the modulator the plate rises to the PMOS compliance.
      - medium
      - The claim is corrected. The modulator must read code 0 there and
        recover within one decimation window after vin returns to 0.1 V (the
@@ -109,7 +123,8 @@ not built yet, the open row of the pending list that will.
      - At ss_4v5 the predicted code 11 gave 0.97 % against 0.45 % at code 12,
        because the cell's gain moves with I4. Setting the offset from the
        intercept put the whole residue at the top of the range (1.57 % at tt
-       against 0.63 % when centred).
+       against 0.63 % when centred). These figures are from the plan, not
+       reproduced here.
      - medium
      - The calibration tries the predicted gain code and both neighbours,
        then sets the offset code that centres the error while the residual
@@ -121,7 +136,8 @@ not built yet, the open row of the pending list that will.
      - ``.lib sky130.lib.spice`` takes ngspice 6 to 8 s to load. Three starts
        for each of 45 calibrations, plus the two spec faults, came to about
        57 minutes of CPU before DRC, LVS and the modulator. Through direct
-       includes a 15-point deck ran in 0.64 s against 6.2 s.
+       includes a 15-point deck ran in 0.64 s against 6.2 s. These figures
+       are from the plan, not reproduced here.
      - medium
      - Every deck loads the models through signoff's header or the same
        direct includes. A calibration starts at most two ngspice processes
@@ -134,10 +150,11 @@ not built yet, the open row of the pending list that will.
      - medium
      - The planted short joins M7's drain to M13's drain.
      - The fault ``mirror_drain_short``, a metal 3 strap from M7's drain
-       (net X) to M13's drain (IOUT) in ``sqrt_core``, caught by ``lvs``
+       (net X) to M13's drain (IOUT) in ``sqrt_core``, caught by ``lvs`` in
+       ``signoff run signoff/sqrt_extractor.toml``
    * - Mismatch draws depend on the order of the netlist.
      - One extra kit instance ahead of the device under test moved a resistor
-       by 0.66 % at seed 7.
+       by 0.66 % at seed 7 (from the plan, not reproduced here).
      - medium
      - Every ngspice run of a sample uses the same netlist in the same order.
      - ``open:calibration``, whose unit test runs the calibration's own decks
@@ -161,30 +178,38 @@ Two cases came up while the current path around the quadratic cell was sized.
      - Under M7 the cascode holds about 3.4 V at ff and 5.5 V. At L = 2 um
        its drain current exceeds its source current by 19.2 % at 20 uA, so
        M7 would deliver about a fifth more than M6 takes. At L = 4 um the
-       difference is 0.007 %.
+       difference is 0.007 %. Both percentages are printed by
+       ``ngspice -b characterisation/pfet_cascode_body.sp``, whose gate and
+       drain voltages (2.7 V and 1.0 V) put the 3.4 V across the cascode.
      - high
      - Every cascode of the core is at least 4 um long.
      - ``characterisation/pfet_cascode_body.sp`` and its test
    * - Mismatch of the I4 source and sink reaches M14 directly.
-     - In a schematic study (not kept in the repository), single-unit
-       references of 16 um2 at about 0.34 V of overdrive left the worst of 20
-       samples well above the core's 1 % share of the error.
+     - In a schematic study, single-unit references of 16 um2 at about
+       0.34 V of overdrive left the worst of 20 samples well above the core's
+       1 % share of the error. The study is not kept in the repository and is
+       not reproduced here.
      - high
-     - The I4 copies carry 2.5 uA a unit at about 0.5 V of overdrive on 48
-       and 50 um2 units, with two-unit references, so that each mirror can be
-       drawn on a common centroid.
+     - The I4 copies carry 2.5 uA a unit on 48 and 50 um2 units, with
+       two-unit references, so that each mirror can be drawn on a common
+       centroid. The overdrive of about 0.5 V comes from the sizing runs on
+       the schematic, which are not kept either and are not reproduced here.
      - ``core_transfer_error_mc``, worst of 40 samples 0.67 % after
-       extraction in ``signoff run``
+       extraction in ``signoff run signoff/sqrt_extractor.toml``
 
 Points that held
 ================
 
-These points were checked in the same review and needed no change.
+These points were checked in the same review and needed no change. Their
+figures are from the plan, not reproduced here, except the fit of the
+quadratic cell, which the ``core`` bench repeats.
 
 * The translinear identity holds with isolated bodies, at 0.28 % with ideal
   sources at tt, ss and ff against 2.66 % with grounded bodies. The ``core``
   bench checks the extracted quadratic cell at all five corners through the
-  row ``quadratic_law`` (figure ``core.fit_error_pct``, at most 0.6 %).
+  row ``quadratic_law`` (figure ``core.fit_error_pct``, at most 0.6 %), and
+  ``signoff run signoff/sqrt_extractor.toml`` gives 0.27 to 0.29 % there. The
+  grounded-body figure is not reproduced here.
 * The output subtraction is right, and so are its current directions.
 * Every device stays in saturation at 4.5 V with vin = 2.5 V. M5's gate sits
   at 3.51 V and its drain-source voltage is 0.45 V.
@@ -230,27 +255,29 @@ second review) and the case stays open under ``open:cell:dsm1``.
    * - A mismatch between the I4 source and its sink reads as flow at zero
        input.
      - At vin = 0 M7 is off, but M14 still carries the excess of the source
-       over the sink. On the extracted quadratic cell at tt an excess of
-       0.3 uA gives +0.83 uA at the output (about 11 codes of 256 before
-       trim), 0.1 uA gives -0.30 uA and 1 uA gives +2.43 uA. With no excess
-       the block sources 4.98 uA. Every locked row starts at vin = 0.1 V,
-       where the trim absorbs most of this, and the modulator bench was
-       planned at typical only.
+       over the sink. On the extracted quadratic cell at tt
+       (``signoff sim signoff/sqrt_extractor.toml zero_input --corner tt``)
+       an excess of 0.3 uA gives +0.83 uA at the output (about 11 codes of
+       256 at 20 uA full scale, before trim), 0.1 uA gives -0.30 uA and 1 uA
+       gives +2.43 uA. With no excess the block sources 4.98 uA. Every locked
+       row starts at vin = 0.1 V, where the trim absorbs most of this, and the
+       modulator bench was planned at typical only.
      - high
      - The modulator must force its output to code 0 while the current in
        M6 is below about 0.5 uA (25 mV at the input), and its zero-input
        cases run on trimmed mismatch samples as well as at typical.
-     - ``open:cell:dsm1``, with the current sense in ``open:cell:mirrors``.
-       The figures come from ``signoff sim signoff/sqrt_extractor.toml
-       zero_input --corner tt``.
+     - ``open:cell:dsm1``, with the current sense (port ISENSE) in
+       ``open:cell:sqrt_extractor``, because ISENSE is a port of the
+       extractor and the built ``sqrt_core`` has no sense unit yet
    * - Nothing pulls the integrator plate down at zero input, and recovery
        was planned at the typical corner only.
      - The feedback source can only add charge, so while the extractor
-       sources up to 5 uA the plate rises to about VDD. When vin returns to
-       0.1 V, 3.16 uA must bring it back to 3.0 V within 256 cycles, a swing
-       of 2.0 V at 5.0 V but 2.5 V at 5.5 V. A capacitor that recovers in
-       230 cycles at tt then needs about 288 at ss_5v5, and more with high
-       capacitors.
+       sources up to 5 uA (4.98 uA from the zero-input bench above) the plate
+       rises to about VDD. When vin returns to 0.1 V, the ideal 3.16 uA must
+       bring it back to 3.0 V within 256 cycles, a swing of 2.0 V at 5.0 V
+       but 2.5 V at 5.5 V. Scaled by the swing alone, a capacitor that
+       recovers in 230 cycles at tt needs about 288 at ss_5v5 (230 x 2.5 V /
+       2.0 V, a hand estimate), and more with high capacitors.
      - medium
      - The plate is clamped inside the IOUT compliance, the capacitor is
        sized for recovery at ss_5v5, and the recovery case runs at ss_5v5 as

@@ -47,13 +47,15 @@ at IOUT, which is K*sqrt(vin) with K = sqrt(I4/(4R)) for vin = i_in * R.
      - on every unit (6/4, gate VCP)
 
 The I4 copies carry 2.5 uA a unit at about 0.5 V of overdrive, because their
-mismatch adds straight to i_in and is largest in relative terms at 2 uA. Every
-cascode is at least 4 um long, since a 2 um pfet cascode with about 3.4 V across
-it draws 19 % of its current as body current at ff and 5.5 V
-(``characterisation/pfet_cascode_body.sp``). Each mirror is a common-centroid
-array from the mirror primitive, and the three sit with the quadratic cell
-inside one substrate ring, joined by metal 3 channels above each row of blocks
-and a metal 2 channel on the right.
+mismatch adds straight to i_in and is largest in relative terms at 2 uA. The
+overdrive comes from the sizing runs on the schematic, which are not kept in
+the repository and are not reproduced here. Every cascode is at least 4 um
+long, since a 2 um pfet cascode with about 3.4 V across it draws 19.2 % of its
+current as body current at ff and 5.5 V
+(``ngspice -b characterisation/pfet_cascode_body.sp``). Each mirror is a
+common-centroid array from the mirror primitive, and the three sit with the
+quadratic cell inside one substrate ring, joined by metal 3 channels above each
+row of blocks and a metal 2 channel on the right.
 
 Results
 =======
@@ -83,5 +85,7 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
      - none of its own
      - 22,173 um2 (signoff's figure ``sqrt_core.area_um2``)
 
-The output at i_in = 20 uA is 10.13 uA on the schematic at tt (``signoff sim signoff/sqrt_extractor.toml sqcore --schematic --corner tt``) against 10.0 uA
-from the square law through the mirror ratios (tests/test_sqcore_bench.py).
+The output at i_in = 20 uA is 10.13 uA on the schematic at tt
+(``signoff sim signoff/sqrt_extractor.toml sqcore --schematic --corner tt``)
+against 10.0 uA from the square law through the mirror ratios
+(tests/test_sqcore_bench.py).
