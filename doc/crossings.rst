@@ -51,7 +51,7 @@ the transistor corners. Every case holds. Each figure comes from
 
 The supply does not reach this bench, since the currents are ideal and IOUT
 is held at 3.0 V. The headroom of the real I4 source and sink at 4.5 V is
-studied with the mirrors.
+left to the bias block, which is not built yet (``open:cell:bias``).
 
 Current path around the quadratic cell
 ======================================

@@ -255,13 +255,15 @@ second review) and the case stays open under ``open:cell:dsm1``.
    * - A mismatch between the I4 source and its sink reads as flow at zero
        input.
      - At vin = 0 M7 is off, but M14 still carries the excess of the source
-       over the sink. On the extracted quadratic cell at tt
-       (``signoff sim signoff/sqrt_extractor.toml zero_input --corner tt``)
-       an excess of 0.3 uA gives +0.83 uA at the output (about 11 codes of
-       256 at 20 uA full scale, before trim), 0.1 uA gives -0.30 uA and 1 uA
-       gives +2.43 uA. With no excess the block sources 4.98 uA. Every locked
-       row starts at vin = 0.1 V, where the trim absorbs most of this, and the
-       modulator bench was planned at typical only.
+       over the sink. On the extracted quadratic cell alone at tt, with a
+       fixed 5 uA taken as I5, an excess of 0.3 uA gave +0.83 uA at the
+       output (about 11 codes of 256 at 20 uA full scale, before trim),
+       0.1 uA gave -0.30 uA and 1 uA gave +2.43 uA, and with no excess the
+       block sourced 4.98 uA (``signoff sim signoff/sqrt_extractor.toml
+       zero_input --corner tt`` with the cell-only deck that the
+       ``zero_input`` bench on ``sqrt_core`` has since replaced). Every
+       locked row starts at vin = 0.1 V, where the trim absorbs most of this,
+       and the modulator bench was planned at typical only.
      - high
      - The modulator must force its output to code 0 while the current in
        M6 is below about 0.5 uA (25 mV at the input), and its zero-input

@@ -52,10 +52,15 @@ overdrive comes from the sizing runs on the schematic, which are not kept in
 the repository and are not reproduced here. Every cascode is at least 4 um
 long, since a 2 um pfet cascode with about 3.4 V across it draws 19.2 % of its
 current as body current at ff and 5.5 V
-(``ngspice -b characterisation/pfet_cascode_body.sp``). Each mirror is a
-common-centroid array from the mirror primitive, and the three sit with the
-quadratic cell inside one substrate ring, joined by metal 3 channels above each
-row of blocks and a metal 2 channel on the right.
+(``ngspice -b characterisation/pfet_cascode_body.sp``). The sizing code
+holds every pfet cascode with more than 3 V across it to 4 um
+(``sizing.core_cascodes``, taking VDD at 5.5 V and each drain at its lowest),
+and the row ``core_supply`` catches a cascode that draws body current anyway:
+with the signal cascodes at 2 um the core draws 170.97 uA at ss_5v5 against
+169.4 uA (fault ``short_cascode``). Each mirror is a common-centroid array from
+the mirror primitive, and the three sit with the quadratic cell inside one
+substrate ring, joined by metal 3 channels above each row of blocks and a metal
+2 channel on the right.
 
 Results
 =======
@@ -78,9 +83,16 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
    * - core_transfer_error_mc
      - at most 1.0 % in each of 40 samples
      - worst 0.67 %
-   * - core_supply (stretch)
+   * - core_supply
+     - at most 169.4 uA, the hand sum of the branches (167.75 uA) plus 1 %
+     - 167.35 to 167.69 uA over the five corners
+   * - zero_input_0, zero_input_200n (stretch)
      - none
-     - 167.4 to 167.7 uA
+     - -0.89 to -0.06 uA and 0.53 to 0.88 uA over the five corners
+       (Modulator requirements, section Output at zero input)
+   * - zero_input_0_mc, zero_input_200n_mc (stretch)
+     - none
+     - -3.05 to +0.84 uA and -1.79 to +1.46 uA over 40 samples
    * - area
      - none of its own
      - 22,173 um2 (signoff's figure ``sqrt_core.area_um2``)

@@ -43,3 +43,11 @@ def test_bad_inputs(tmp_path):
         read_units(gds, "other")
     with pytest.raises(UnitError, match="no units"):
         centroid([])
+
+
+@pytest.mark.parametrize("row_y", [0, 3825, 4300, 4305])
+@pytest.mark.parametrize("offset, splits", [(9, False), (-9, False), (10, False), (11, True), (-11, True)])
+def test_row_limit_does_not_depend_on_the_grid(tmp_path, row_y, offset, splits):
+    gds = draw(tmp_path / "a.gds", [("A_0", 0, row_y), ("A_1", 2000, row_y + offset), ("A_2", 4000, row_y)])
+    found = rows(read_units(gds, "top"))
+    assert len(found) == (2 if splits else 1)

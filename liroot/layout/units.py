@@ -67,9 +67,15 @@ def centroid(units):
 
 
 def rows(units, tolerance=0.01):
-    """Units grouped by the y of their centres, each row sorted left to right."""
-    grouped = {}
-    for unit in units:
-        key = round(unit.centre[1] / tolerance)
-        grouped.setdefault(key, []).append(unit)
-    return [sorted(row, key=lambda unit: unit.centre[0]) for _, row in sorted(grouped.items())]
+    """Units grouped by the y of their centres, each row sorted left to right.
+
+    A row holds the units whose centres lie within tolerance (um) above its lowest one, so the limit
+    is the same wherever the row sits on the grid.
+    """
+    grouped = []
+    for unit in sorted(units, key=lambda unit: unit.centre[1]):
+        if grouped and unit.centre[1] - grouped[-1][0].centre[1] <= tolerance + 1e-9:
+            grouped[-1].append(unit)
+        else:
+            grouped.append([unit])
+    return [sorted(row, key=lambda unit: unit.centre[0]) for row in grouped]
