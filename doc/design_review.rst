@@ -285,3 +285,89 @@ second review) and the case stays open under ``open:cell:dsm1``.
        sized for recovery at ss_5v5, and the recovery case runs at ss_5v5 as
        well as at tt.
      - ``open:cell:dsm1``
+
+Checks that let faults through
+==============================
+
+A reading of the measurement code and its tests, a re-simulation of the
+extracted cells with separate decks, and eight faults planted at random found
+the cases below. The design figures reproduced. The cases are in the checks
+around the design, and two planted faults passed CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Full scale was not held to a figure of its own.
+     - Doubling the full scale in the ``core`` or ``sqcore`` bench passed
+       every test, because the tests built their cases from the same
+       constant. Nothing held the supply figure to the branches either.
+     - medium
+     - Both benches take full scale from the sizing code, and the tests hold
+       it and each figure against 15.81 uA written by hand. The supply of
+       the schematic at tt (167.48 uA) is held to the hand sum of the
+       branches, 5 + 59 + 59 + 14.75 + 5 + 20 + 5 = 167.75 uA, within 1 %.
+     - ``tests/test_core_bench.py`` and ``tests/test_sqcore_bench.py``
+   * - A short signal cascode passed CI.
+     - With the cascodes of M7 and M13 at L = 2 um the core's error moved
+       from 0.49 to 0.51 % and its supply by about 3 uA, inside every row,
+       although such a cascode draws body current at 5.5 V.
+     - high
+     - The sizing code refuses a pfet cascode shorter than 4 um with more
+       than 3 V across it, and ``core_supply`` is a binding row at the hand
+       sum plus 1 % (169.4 uA).
+     - The faults ``short_cascode``, caught by ``core_supply`` at 170.97 uA
+       at ss_5v5, and ``short_cascode_rule``, caught by the sizing tests
+       (``signoff run signoff/sqrt_extractor.toml``)
+   * - The zero-input study ran on the quadratic cell alone.
+     - The deck subtracted a fixed 5 uA as I5, so its figures were mostly
+       that constant, and it ran at tt only.
+     - medium
+     - The ``zero_input`` bench runs the extracted ``sqrt_core`` with its own
+       MP5 at the five corners and in 40 samples: -0.89 to -0.06 uA at
+       i_in = 0 over the corners and -3.05 to +0.84 uA over the samples
+       (``signoff run signoff/sqrt_extractor.toml``). The rule for the
+       modulator is in Modulator requirements, section Output at zero input.
+     - The stretch rows ``zero_input_0``, ``zero_input_200n`` and their
+       ``_mc`` rows, and ``tests/test_zero_input_bench.py``, which holds the
+       bench at tt to iout taken from the device currents
+   * - The output at zero input moves with VDD.
+     - At tt the output at i_in = 0 goes from -0.90 uA at 4.5 V to -0.08 uA
+       at 5.5 V. The body current of MNP's cascode, whose drain sits one PMOS
+       diode below VDD, reaches 0.020 uA at 5.5 V and is copied four times
+       into M14 (``ngspice -b zero_input_vdd.sp`` in ``characterisation/``).
+     - medium
+     - None yet. The modulator reads ISENSE, which does not see this, and
+       the bias block is to lower the voltage across MNP's cascode.
+     - The deck's test in ``tests/test_zero_input_bench.py``, and
+       ``open:cell:bias``
+   * - The row check of the layout primitives depended on the grid.
+     - Units were grouped into rows by rounding the y of their centres to
+       0.01 um, so at a row centre of 3.825 um a unit moved up by 1 nm formed
+       a row of its own, while one moved down by 9 nm did not.
+     - low
+     - A row holds the units within 0.01 um above its lowest one.
+     - ``tests/test_units.py``, at four row positions on each side of the
+       limit
+   * - Centroid limits had no case in y.
+     - The mirror and pair tests moved units only in x, the MIM array's
+       centroid distance was tested in x only, and no test drew a resistor
+       strip of a wrong width.
+     - low
+     - Cases just inside and just past each centroid limit in y, and strips
+       1 nm too wide or too narrow. A unit of a mirror or pair moved in y
+       also leaves its row, which the row check reports as well.
+     - ``tests/test_mirror.py``, ``tests/test_pair.py``,
+       ``tests/test_mimcap.py`` and ``tests/test_resistor.py``
+   * - Figures in this review named no run.
+     - Figures such as 3.1 %, 85 % and 30 MHz came from the plan, and one
+       case cited a study that is not kept.
+     - low
+     - Every figure names the command or deck that made it, or says that it
+       is from the plan and not reproduced here.
+     - This document
