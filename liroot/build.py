@@ -32,7 +32,8 @@ def write_cell(build, cell, sample):
     gds = write_gds(cell, build / "gds" / f"{cell.name}.gds")
     (build / "cells").mkdir(parents=True, exist_ok=True)
     (build / "cells" / f"{cell.name}.spice").write_text(sample.netlist)
-    manifest = {"cell": cell.name, "rings": len(cell.rings), "ports": sorted(cell.labels),
+    # each ring with the net it is tied to, which the layout check follows through the metal
+    manifest = {"cell": cell.name, "rings": [ring.manifest() for ring in cell.rings], "ports": sorted(cell.labels),
                 "checks": sample.checks}
     (build / "gds" / f"{cell.name}.json").write_text(json.dumps(manifest, indent=1) + "\n")
     return gds

@@ -58,21 +58,27 @@ def draw_into(cell, w_um, l_um, x, y):
     y = nm(y)
     rings = {}
     devices = {}
+    # M14 and M17 sit on the substrate; M15 and M16 in their isolated p-wells, bodies on their sources
+    bodies = {"M15": "IIN", "M16": "TAIL"}
     for name, x in (("M14", x14), ("M15", x15), ("M16", x16), ("M17", x17)):
         device = cell.device(name, "nfet_g5v0d10v5", (x + RING_GAP) / 1000, (y + RING_GAP) / 1000,
                              w / 1000, l / 1000)
         devices[name] = device
-        rings[name] = guard.substrate_ring(cell, Rect(x, y, x + ring_w, y + ring_h))
+        centre = Rect(x, y, x + ring_w, y + ring_h)
+        if name in bodies:
+            rings[name] = guard.substrate_ring(cell, centre, bodies[name], body=device, strip=0)
+        else:
+            rings[name] = guard.substrate_ring(cell, centre, "VSS")
 
     dnwell = Rect(x15 - POCKET_GAP, y - POCKET_GAP, x16 + ring_w + POCKET_GAP, y + ring_h + POCKET_GAP)
-    nring = guard.isolation(cell, dnwell)
+    nring = guard.isolation(cell, dnwell, "DNW")
     # n-well bar that splits the deep n-well into two isolated p-wells
     bar_x0 = x15 + ring_w + POCKET_GAP - 400
     cell.box("nwell", Rect(bar_x0 - 200, dnwell.y0, bar_x0 + 1000, dnwell.y1))
 
     outer = Rect(x14 - 1500, y - POCKET_GAP - 3500, x17 + ring_w + 1500 + PIN_AREA,
                  y + ring_h + POCKET_GAP + 9000)
-    guard.substrate_ring(cell, outer)
+    guard.substrate_ring(cell, outer, "VSS")
 
     # source strips to their own ring, gate to drain on the diodes
     for name, device in devices.items():

@@ -29,17 +29,23 @@ FLOORPLAN = [[("sink", 2), ("quadratic", None)], [("source", 1)], [("signal", 1)
 
 
 def _draw_block(cell, checks, name, rows, x, y):
-    """Draw one block with its outline's lower left at (x, y) um; return outline and pins by net."""
+    """Draw one block with its outline's lower left at (x, y) um; return outline and pins by net.
+
+    The block's rings are renamed onto the core's nets, so the layout check ties each to its own.
+    """
+    first_ring = len(cell.rings)
     if name == "quadratic":
         w, l = sizing.quadratic_cell_size()
         probe = quadratic_cell.draw_into(Cell("probe"), w, l, 0, 0)
         dx, dy = probe.outline.x0, probe.outline.y0
         block = quadratic_cell.draw_into(cell, w, l, x - dx / 1000, y - dy / 1000)
         nets = {"IIN": "X", "I4": "Y", "IOUT": "IOUT", "VSS": "VSS", "DNW": "VDD"}
+        guard.rename_rings(cell, first_ring, nets)
         return block.outline, {nets[key]: pin for key, pin in block.pins.items()}
     kind, (w, l), units, reference, cascode, cascode_size, nets = sizing.CORE_MIRRORS[name]
     drawn = mirror.draw(cell, x, y, kind, w, l, units, reference=reference, rows=rows, cascode=cascode,
                         cascode_size=cascode_size, dummy=DUMMIES[name])
+    guard.rename_rings(cell, first_ring, {mirror.RAIL[kind]: nets["RAIL"]})
     checks.setdefault("mirror", []).append(drawn.expected)
     return drawn.outline, {nets[key]: pin for key, pin in drawn.pins.items()}
 
@@ -93,7 +99,7 @@ def draw():
     # the outer substrate ring, with VSS's vertical taken down to it
     top = max(high for _, high in reach.values()) + RING_CLEAR
     outer = Rect(-RING_CLEAR, -RING_CLEAR, vertical_x[NETS[-1]] + RING_CLEAR, top)
-    guard.substrate_ring(cell, outer)
+    guard.substrate_ring(cell, outer, "VSS")
     reach["VSS"] = (outer.y0, reach["VSS"][1])
     cell.via_stack(Rect(vertical_x["VSS"] - 130, outer.y0 - 130, vertical_x["VSS"] + 130, outer.y0 + 130), "m1", "m2")
 

@@ -1,8 +1,10 @@
-"""Substrate and n-well guard rings, deep n-well isolation, and the closed-ring check."""
+"""Substrate and n-well guard rings, deep n-well isolation, and the ring check: closed, and tied."""
 
 import argparse
+import numbers
 import os
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -41,10 +43,48 @@ def _band(x0, y0, x1, y1, across, along):
     return Rect(x0 - across, y0 - along, x1 + across, y1 + along)
 
 
-def tap_ring(cell, centre, kind):
-    """Closed ring of tap, li and metal 1 on the centre line rect; kind is 'p' or 'n'."""
+@dataclass(frozen=True)
+class Ring:
+    """A drawn ring as the cell records it: its centre line (nm) and the net it is tied to.
+
+    net names the net in the drawing cell's own terms: a port (VSS, VDD, DNW) for a rail ring, or
+    the device terminal's net for a body tie. body is None for a rail ring; for the body tie of a
+    device in an isolated p-well it is (device name, source/drain strip index, strip centre in nm),
+    the terminal the ring's metal must reach.
+    """
+    centre: Rect
+    net: str
+    body: tuple = None
+
+    def manifest(self):
+        """The ring as the build writes it into the manifest, lengths in um."""
+        entry = {"net": self.net, "centre": [value / 1000 for value in
+                                             (self.centre.x0, self.centre.y0, self.centre.x1, self.centre.y1)]}
+        if self.body:
+            device, strip, (x, y) = self.body
+            entry["body"] = {"device": device, "strip": strip, "at": [x / 1000, y / 1000]}
+        return entry
+
+
+def _ring_net(net):
+    if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+        raise LayoutError(f"a ring must name the net it is tied to, not {net!r}")
+    return net
+
+
+def tap_ring(cell, centre, kind, net, body=None, strip=0):
+    """Closed ring of tap, li and metal 1 on the centre line rect; kind is 'p' or 'n'.
+
+    net is the net the ring is tied to. A ring that is the body tie of a device in an isolated
+    p-well names that device as body (a Device) and the source/drain strip its metal joins; the
+    caller draws that metal. The cell records the ring for the layout check.
+    """
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind must be p or n, not {kind!r}")
+    _ring_net(net)
+    tie = None
+    if body is not None:
+        tie = (body.name, strip, body.sd(strip).centre)
     if centre.width < 2 * CONTACT_SHORT + 600 or centre.height < 2 * CONTACT_SHORT + 600:
         raise LayoutError(f"ring {centre} is too small for its contacts")
     diff, contact = ("mvpsd", "mvpsc") if kind == "p" else ("mvnsd", "mvnsc")
@@ -60,22 +100,29 @@ def tap_ring(cell, centre, kind):
         cell.box("m1", _band(*side, M1_HALF, M1_HALF))
     for side in sides:
         cell.box("mcon", _band(*side, LI_HALF, LI_HALF - CONTACT_SHORT))
-    cell.rings.append(centre)
+    cell.rings.append(Ring(centre, net, tie))
     return centre
 
 
-def substrate_ring(cell, centre):
-    return tap_ring(cell, centre, "p")
+def substrate_ring(cell, centre, net, body=None, strip=0):
+    """P-tap ring on net: VSS, or the net of body's strip for a body tie in an isolated p-well."""
+    return tap_ring(cell, centre, "p", net, body, strip)
 
 
-def nwell_ring(cell, centre):
-    """N-well over the ring and all inside it, with the n-tap ring that biases it."""
+def nwell_ring(cell, centre, net):
+    """N-well over the ring and all inside it, with the n-tap ring on net that biases it."""
     cell.box("nwell", centre.grow(NWELL_OVER_TAP))
-    return tap_ring(cell, centre, "n")
+    return tap_ring(cell, centre, "n", net)
 
 
-def isolation(cell, dnwell):
-    """Deep n-well over rect dnwell with its n-well ring and n-tap ring.
+def rename_rings(cell, first, names):
+    """Give the rings cell.rings[first:] (a block drawn into cell) their nets in the cell's terms."""
+    cell.rings[first:] = [Ring(ring.centre, names.get(ring.net, ring.net), ring.body)
+                          for ring in cell.rings[first:]]
+
+
+def isolation(cell, dnwell, net):
+    """Deep n-well over rect dnwell with its n-well ring and n-tap ring on net.
 
     Anything drawn inside the ring's inner edge sits in an isolated p-well; give it its own
     p-tap ring.
@@ -87,7 +134,7 @@ def isolation(cell, dnwell):
     cell.box("nwell", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     cell.box("nwell", Rect(outer.x0, outer.y0, inner.x0, outer.y1))
     cell.box("nwell", Rect(inner.x1, outer.y0, outer.x1, outer.y1))
-    return tap_ring(cell, dnwell.grow(NTAP_OUT), "n")
+    return tap_ring(cell, dnwell.grow(NTAP_OUT), "n", net)
 
 
 def device_ring(device, gap=RING_GAP):
@@ -120,7 +167,7 @@ def _sample(cell, device_line, ports):
 
 def sample_substrate(cell):
     device = cell.device("M1", "nfet_g5v0d10v5", 0, 0, SAMPLE_W, SAMPLE_L)
-    ring = substrate_ring(cell, device_ring(device))
+    ring = substrate_ring(cell, device_ring(device), "VSS")
     _label_terminals(cell, device, ("D", "G", "S"))
     _label_ring(cell, "VSS", ring)
     return _sample(cell, "XM1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}", ["D", "G", "S", "VSS"])
@@ -128,8 +175,8 @@ def sample_substrate(cell):
 
 def sample_nwell(cell):
     device = cell.device("M1", "pfet_g5v0d10v5", 0, 0, SAMPLE_W, SAMPLE_L)
-    ring = nwell_ring(cell, device_ring(device))
-    outer = substrate_ring(cell, ring.grow(NWELL_OVER_TAP + 1500))
+    ring = nwell_ring(cell, device_ring(device), "VDD")
+    outer = substrate_ring(cell, ring.grow(NWELL_OVER_TAP + 1500), "VSS")
     _label_terminals(cell, device, ("D", "G", "S"))
     _label_ring(cell, "VDD", ring)
     _label_ring(cell, "VSS", outer)
@@ -138,12 +185,12 @@ def sample_nwell(cell):
 
 def sample_isolation(cell):
     device = cell.device("M1", "nfet_g5v0d10v5", 0, 0, SAMPLE_W, SAMPLE_L)
-    body = substrate_ring(cell, device_ring(device))
+    body = substrate_ring(cell, device_ring(device), "S", body=device, strip=0)
     source = device.sd(0)
     mid = source.centre[1]
     cell.box("m1", Rect(body.x0, mid - 150, source.x1, mid + 150))
-    deep = isolation(cell, body.grow(1900))
-    outer = substrate_ring(cell, deep.grow(3500))
+    deep = isolation(cell, body.grow(1900), "DNW")
+    outer = substrate_ring(cell, deep.grow(3500), "VSS")
     _label_terminals(cell, device, ("D", "G", "S"))
     _label_ring(cell, "DNW", deep)
     _label_ring(cell, "VSS", outer)
@@ -166,6 +213,17 @@ MET1 = (68, 20)
 # is reported as an open ring, so short body ties are left alone.
 OPEN_PIECE_LIMIT = 10.0  # um
 
+# What a ring's metal is followed through: the conducting layers from li up and the cut between
+# each pair of neighbours, as the sky130 GDS numbers them. Tap, diffusion and wells are left out:
+# through the substrate every substrate ring is on one node, which is why LVS cannot see an
+# untied ring. Magic writes a port's text on its metal's layer with datatype 5.
+CONDUCTORS = [("li", (67, 20)), ("m1", MET1), ("m2", (69, 20)), ("m3", (70, 20)), ("m4", (71, 20)),
+              ("m5", (72, 20))]
+CUTS = [("mcon", (67, 44)), ("via", (68, 44)), ("via2", (69, 44)), ("via3", (70, 44)), ("via4", (71, 44))]
+LABEL_DATATYPE = 5
+# GDS property Magic gives each generator instance: its name
+INSTANCE_NAME = 61
+
 
 def _shapes(layout, cell, layer):
     index = layout.find_layer(*layer)
@@ -178,8 +236,57 @@ def box_text(box):
     return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um"
 
 
+def _number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def read_declarations(rings):
+    """The rings of a manifest (Ring.manifest entries) as dicts of net, centre and body, or ValueError."""
+    if not isinstance(rings, list):
+        raise ValueError(f"rings must be a list of the rings the cell drew, not {rings!r}")
+    declared = []
+    for number, entry in enumerate(rings, 1):
+        if not isinstance(entry, dict):
+            raise ValueError(f"ring {number} is not an object: {entry!r}")
+        unknown = sorted(set(entry) - {"net", "centre", "body"})
+        if unknown:
+            raise ValueError(f"ring {number} has unknown keys {', '.join(unknown)}")
+        net = entry.get("net")
+        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+            raise ValueError(f"ring {number} names no net it is tied to")
+        centre = entry.get("centre")
+        if (not isinstance(centre, list) or len(centre) != 4 or not all(map(_number, centre))
+                or centre[2] <= centre[0] or centre[3] <= centre[1]):
+            raise ValueError(f"ring {number} on {net} has no centre line [x0, y0, x1, y1] in um")
+        body = entry.get("body")
+        if body is not None:
+            if (not isinstance(body, dict) or set(body) != {"device", "strip", "at"}
+                    or not isinstance(body["device"], str) or not body["device"]
+                    or isinstance(body["strip"], bool) or not isinstance(body["strip"], int) or body["strip"] < 0
+                    or not isinstance(body["at"], list) or len(body["at"]) != 2 or not all(map(_number, body["at"]))):
+                raise ValueError(f"ring {number} on {net} has a body tie that is not "
+                                 f"{{device, strip, at: [x, y]}}: {body!r}")
+            body = (body["device"], body["strip"], tuple(body["at"]))
+        declared.append({"net": net, "centre": tuple(centre), "body": body})
+    return declared
+
+
 def inspect_rings(gds_path, cell_name, expected):
-    """Return the bounding boxes of the closed rings (um) and the list of problems."""
+    """Return the bounding boxes of the closed rings (um) and the list of problems.
+
+    expected is the number of rings the cell drew, or the rings themselves as the manifest lists
+    them (Ring.manifest); given the rings, each must be found closed and tied (see check_ties).
+    """
+    declared = None
+    if isinstance(expected, list):
+        try:
+            declared = read_declarations(expected)
+        except ValueError as error:
+            return [], [f"{cell_name}: bad ring list: {error}"]
+        expected = len(declared)
+    elif isinstance(expected, bool) or not isinstance(expected, int):
+        return [], [f"{cell_name}: expected rings must be a count or a list of rings, not {expected!r}"]
+
     if not os.path.isfile(gds_path):
         return [], [f"{gds_path}: no such file"]
 
@@ -199,22 +306,140 @@ def inspect_rings(gds_path, cell_name, expected):
     pieces = (_shapes(layout, cell, TAP) & _shapes(layout, cell, MET1)).merged()
     limit = round(OPEN_PIECE_LIMIT / layout.dbu)
 
-    rings = []
+    closed = []
     problems = []
     for polygon in pieces.each():
         box = polygon.bbox()
         if polygon.holes() > 0:
-            rings.append(box.to_dtype(layout.dbu))
+            closed.append(polygon)
         elif max(box.width(), box.height()) > limit:
             problems.append(f"{cell_name}: open ring at {box_text(box.to_dtype(layout.dbu))}")
-    rings.sort(key=lambda box: (box.left, box.bottom, box.right, box.top))
+    closed.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom,
+                                     polygon.bbox().right, polygon.bbox().top))
+    rings = [polygon.bbox().to_dtype(layout.dbu) for polygon in closed]
 
     # count against the cell's own figure
     if expected < 1:
         problems.append(f"{cell_name}: expected ring count {expected}, a cell must have a ring")
     if len(rings) != expected:
         problems.append(f"{cell_name}: {len(rings)} closed rings, expected {expected}")
+    if declared is not None:
+        problems += check_ties(layout, cell, closed, declared)
     return rings, problems
+
+
+def _connectivity(layout, cell):
+    """Nets of the flattened cell over CONDUCTORS and CUTS, with the port texts on their metal."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metal, texts = {}, {}
+    for name, (layer, datatype) in CONDUCTORS:
+        metal[name] = extractor.make_layer(layout.layer(layer, datatype), name)
+        texts[name] = extractor.make_text_layer(layout.layer(layer, LABEL_DATATYPE), f"{name}.label")
+        extractor.connect(metal[name])
+        extractor.connect(metal[name], texts[name])
+    for (name, (layer, datatype)), (lower, _), (upper, _) in zip(CUTS, CONDUCTORS, CONDUCTORS[1:]):
+        cut = extractor.make_layer(layout.layer(layer, datatype), name)
+        extractor.connect(cut)
+        extractor.connect(metal[lower], cut)
+        extractor.connect(cut, metal[upper])
+    extractor.extract_netlist()
+    return extractor, metal, texts
+
+
+def _labels_on(extractor, net, texts):
+    if net is None:
+        return set()
+    return {text.string for layer in texts.values() for text in extractor.shapes_of_net(net, layer, True).each()}
+
+
+def check_ties(layout, cell, closed, declared):
+    """Problems with the rings declared for the cell: each must be closed and tied to its net.
+
+    A declared ring is the closed ring (tap under metal 1, with a hole) that its centre line lies on.
+    Its metal is followed as drawn through li, mcon, metal 1, via, metal 2, via2, metal 3 and up;
+    tap, diffusion and wells do not join anything. Then:
+
+    * a rail ring (no body) must reach a port label that reads its net; a cell with no such label
+      at all fails as a missing label;
+    * a body tie (body given: the p-tap ring of a device in an isolated p-well, tied to the net of
+      its own source, such as M15 and M16 of the quadratic cell, whose nets may carry no label)
+      must reach the metal 1 of that device's strip at the point given, and that point must lie
+      on metal 1 of the device instance Magic named (GDS property 61);
+    * no ring may reach a port label that reads another net: that is a ring on the wrong port, or
+      two ports shorted through it.
+
+    The layout's cell is flattened on the way.
+    """
+    dbu = layout.dbu
+    name = cell.name
+
+    # device terminals, read off the instances before the cell is flattened
+    instances = {}
+    for instance in cell.each_inst():
+        instance_name = instance.property(INSTANCE_NAME)
+        if instance_name is not None:
+            instances[str(instance_name)] = instance
+    metal1 = layout.layer(*MET1)
+    terminals = {}
+    for ring in declared:
+        if ring["body"] and ring["body"][0] in instances:
+            device, strip, at = ring["body"]
+            instance = instances[device]
+            point = db.Point(round(at[0] / dbu), round(at[1] / dbu))
+            strip_metal = db.Region(instance.cell.begin_shapes_rec(metal1)).transformed(instance.cplx_trans)
+            terminals[ring["body"]] = (point, strip_metal.interacting(db.Region(db.Box(point, point).enlarged(1))))
+    layout.flatten(cell.cell_index(), -1, True)
+
+    extractor, metal, texts = _connectivity(layout, cell)
+    everywhere = set()
+    for _, (layer, _) in CONDUCTORS:
+        texts_here = db.Texts(cell.begin_shapes_rec(layout.layer(layer, LABEL_DATATYPE)))
+        everywhere |= {text.string for text in texts_here.each()}
+
+    problems = []
+    for ring in declared:
+        net = ring["net"]
+        x0, y0, x1, y1 = (round(value / dbu) for value in ring["centre"])
+        xm, ym = (x0 + x1) // 2, (y0 + y1) // 2
+        probes = [db.Point(x0, ym), db.Point(x1, ym), db.Point(xm, y0), db.Point(xm, y1)]
+        found = [polygon for polygon in closed if all(polygon.inside(point) for point in probes)]
+        if not found:
+            problems.append(f"{name}: the ring declared on {net} at {box_text(db.DBox(*ring['centre']))} "
+                            f"is not a closed ring")
+            continue
+        box = box_text(found[0].bbox().to_dtype(dbu))
+        ring_net = extractor.probe_net(metal["m1"], probes[0])
+        labels = _labels_on(extractor, ring_net, texts)
+        others = ", ".join(sorted(labels - {net}))
+
+        if ring["body"] is None:
+            if net in labels:
+                if others:
+                    problems.append(f"{name}: ring at {box} for {net} also reaches port {others}")
+            elif others:
+                problems.append(f"{name}: ring at {box} for {net} is tied to port {others} instead")
+            elif net not in everywhere:
+                problems.append(f"{name}: ring at {box} for {net}: the cell has no port label {net}")
+            else:
+                problems.append(f"{name}: untied ring at {box}: its metal reaches no {net} port label "
+                                f"through contacts and vias")
+            continue
+
+        device, strip, at = ring["body"]
+        where = f"({at[0]:.3f}, {at[1]:.3f}) um"
+        if device not in instances:
+            problems.append(f"{name}: ring at {box} is the body tie of {device}, which the cell does not hold")
+        elif terminals[ring["body"]][1].is_empty():
+            problems.append(f"{name}: {device} has no metal 1 at {where}, the strip {strip} "
+                            f"that the ring at {box} ties to")
+        else:
+            terminal_net = extractor.probe_net(metal["m1"], terminals[ring["body"]][0])
+            if ring_net is None or terminal_net is None or terminal_net.cluster_id != ring_net.cluster_id:
+                problems.append(f"{name}: untied ring at {box}: its metal does not reach strip {strip} of "
+                                f"{device} at {where}, the body tie on {net}")
+        if others:
+            problems.append(f"{name}: ring at {box} for {net} reaches port {others}")
+    return problems
 
 
 def check_rings(gds_path, cell_name, expected):

@@ -249,7 +249,7 @@ SAMPLE_UNITS = {"A": 2, "B": 2}
 
 def sample_2x2(cell):
     array = draw(cell, 0, 0, SAMPLE_SIZE, SAMPLE_SIZE, SAMPLE_UNITS)
-    ring = guard.substrate_ring(cell, array.outline.grow(guard.RING_GAP))
+    ring = guard.substrate_ring(cell, array.outline.grow(guard.RING_GAP), "VSS")
 
     # rail down to the substrate ring
     rail = array.rail[1]

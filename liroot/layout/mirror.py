@@ -328,7 +328,7 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
             band["upper"] = cascode_row
 
     # body ring and the rail pin on it
-    BODY_RING[kind](cell, ring)
+    BODY_RING[kind](cell, ring, RAIL[kind])
     rail_x = ring.x0 + RAIL_PIN_X
     _via1(cell, rail_x, ring.y1)
     pin_y0, pin_y1 = ring.y1 + PIN_CLEAR, ring.y1 + PIN_CLEAR + PIN_LENGTH
@@ -528,7 +528,7 @@ def sample_n14(cell):
 def sample_p14c(cell):
     mirror = draw(cell, 0, 0, "pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, cascode=True)
     _label_ports(cell, mirror, {"IN": "IN", "OUT": "OUT", "VB": "VB", "RAIL": "VDD"})
-    outer = guard.substrate_ring(cell, mirror.ring.grow(OUTER_GAP))
+    outer = guard.substrate_ring(cell, mirror.ring.grow(OUTER_GAP), "VSS")
     cell.label("VSS", "m1", Rect(outer.x0 - guard.M1_HALF, outer.y0 + 400, outer.x0 + guard.M1_HALF, outer.y0 + 1400))
     lines = netlist("pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, cascode=True)
     return Sample(subckt(cell.name, ["IN", "OUT", "VB", "VDD", "VSS"], lines, "liroot/layout/mirror.py"),

@@ -181,10 +181,10 @@ def _draw(cell, device, w, l, per_side, order, names, shared_source, first_dummy
 
     # body on the ring
     if device == "pfet_g5v0d10v5":
-        guard.nwell_ring(cell, ring)
+        guard.nwell_ring(cell, ring, rail)
         outline = ring.grow(guard.NWELL_OVER_TAP)
     else:
-        guard.substrate_ring(cell, ring)
+        guard.substrate_ring(cell, ring, rail)
         outline = ring.grow(guard.TAP_HALF)
 
     pins = {net: (PIN_LAYER, rect) for net, rect in risers.items()}
@@ -252,7 +252,7 @@ def _netlist(device, w, l, layout):
 def sample_cross_quad(cell):
     device = "pfet_g5v0d10v5"
     layout = draw(cell, device, SAMPLE_W, SAMPLE_L, 2, "cross-quad")
-    outer = guard.substrate_ring(cell, layout.ring.grow(guard.NWELL_OVER_TAP + 1500))
+    outer = guard.substrate_ring(cell, layout.ring.grow(guard.NWELL_OVER_TAP + 1500), "VSS")
     _label_pins(cell, layout)
     cell.label("VSS", "m1", Rect(outer.x0 - guard.M1_HALF, outer.y0 + 400, outer.x0 + guard.M1_HALF, outer.y0 + 1400))
     ports = ["DA", "DB", "GA", "GB", "S", "VDD", "VSS"]

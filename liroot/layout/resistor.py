@@ -205,7 +205,7 @@ SAMPLE_UNITS = 4
 
 def sample_50k(cell):
     array = draw(cell, 0, 0, SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, "series")
-    ring = guard.substrate_ring(cell, array.outline.grow(guard.RING_GAP))
+    ring = guard.substrate_ring(cell, array.outline.grow(guard.RING_GAP), "VSS")
 
     # rail bars to the ring
     for _, bar in array.pins["VSS"]:

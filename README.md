@@ -16,7 +16,7 @@ based on the MOS translinear principle, section 2). The specification is
 | part | where | state |
 |---|---|---|
 | Magic Tcl writer | `liroot/layout/magic.py` | generator devices, boxes, paths, via stacks, port labels, GDS |
-| guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, closed-ring check |
+| guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, check that each is closed and tied to its net |
 | ratioed mirror, common-centroid pair | `liroot/layout/mirror.py`, `pair.py` | units, dummies and centroids checked on the GDS |
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/` |
@@ -40,6 +40,6 @@ On a fresh machine, from the repository root:
     make         # builds every layout and netlist from source, then signoff run signoff/sqrt_extractor.toml
     make test    # unit tests, layout checks and the same sign-off
 
-`make check-layout` runs the checks that extraction cannot make (closed guard rings) on every
-built cell. `make schematics` copies the built schematics over the committed ones after a sizing
+`make check-layout` runs the checks that extraction cannot make (guard rings closed and tied to
+their nets by metal and vias) on every built cell; a missing or garbled manifest fails it too. `make schematics` copies the built schematics over the committed ones after a sizing
 change. `.ci/run` installs what the project uses and runs `make test`.
