@@ -371,3 +371,22 @@ around the design, and two planted faults passed CI.
      - Every figure names the command or deck that made it, or says that it
        is from the plan and not reproduced here.
      - This document
+   * - A ring tied to its rail only through the substrate passed CI.
+     - With the via stack that joins VSS to the outer ring of ``sqrt_core``
+       removed, LVS still matched, because every substrate ring is one node
+       through the substrate.
+     - medium
+     - The ring check follows each closed ring's metal through contacts and
+       vias, never through tap or wells. A rail ring must reach a port label
+       of its own net and a body tie must reach its device's strip.
+     - The fault ``ring_untied``, caught by ``make check-layout``, and
+       ``tests/test_guard_check.py``
+   * - Nothing tested the layout-check driver.
+     - An empty build that returned 0, an unreadable manifest let through
+       and a driver that always returned 0 each passed every test. A built
+       GDS without a manifest was skipped.
+     - medium
+     - Every bad input exits non-zero with its reason: no built cells, a
+       missing or garbled manifest, a check that does not exist, and one
+       failing cell among passing ones.
+     - ``tests/test_check.py``

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from liroot import measure, sizing
-from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
+from liroot.bench.ngspice import run_bench, simulate
 
 I4 = sizing.I4
 FULL_SCALE = sizing.FULL_SCALE
@@ -62,18 +62,13 @@ def figures(columns):
             "out_20u_ua": measure.output_at(i_in, i16, I4, PROBE) * 1e6}
 
 
-def main():
-    try:
-        folder, header, netlist = signoff_paths()
-        table = simulate(write_deck(folder, header, netlist), "core_sweep.txt")
-        result = figures(measure.read_table(table, min_rows=POINTS))
-    except (OSError, SimulationError, measure.MeasureError) as error:
-        print(f"core: {error}", file=sys.stderr)
-        return 1
+def measure_sweep(folder, header, netlist):
+    table = simulate(write_deck(folder, header, netlist), "core_sweep.txt")
+    return figures(measure.read_table(table, min_rows=POINTS))
 
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+
+def main():
+    return run_bench("core", measure_sweep)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from liroot import measure
@@ -42,3 +43,15 @@ def simulate(deck, table_name):
     if errors := measure.simulator_errors(done.stdout):
         raise SimulationError(f"ngspice reported: {errors[0]}; see {log}")
     return table
+
+
+def run_bench(name, measure_figures):
+    """Exit code of a command bench: measure_figures(folder, header, netlist) gives {figure: value}, printed."""
+    try:
+        result = measure_figures(*signoff_paths())
+    except (OSError, SimulationError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.4f}")
+    return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from liroot import measure, sizing
-from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
+from liroot.bench.ngspice import run_bench, simulate
 
 R = sizing.R
 FULL_SCALE = sizing.FULL_SCALE
@@ -82,17 +82,13 @@ def figures(columns):
             "out_20u_ua": float(iout[index]) * 1e6}
 
 
+def measure_sweep(folder, header, netlist):
+    table = simulate(write_deck(folder, header, netlist), "sqcore_sweep.txt")
+    return figures(measure.read_table(table, min_rows=POINTS))
+
+
 def main():
-    try:
-        folder, header, netlist = signoff_paths()
-        table = simulate(write_deck(folder, header, netlist), "sqcore_sweep.txt")
-        result = figures(measure.read_table(table, min_rows=POINTS))
-    except (OSError, SimulationError, measure.MeasureError) as error:
-        print(f"sqcore: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_bench("sqcore", measure_sweep)
 
 
 if __name__ == "__main__":

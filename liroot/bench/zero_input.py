@@ -4,7 +4,7 @@ import sys
 
 from liroot import measure
 from liroot.bench import sqcore
-from liroot.bench.ngspice import SimulationError, signoff_paths, simulate
+from liroot.bench.ngspice import run_bench, simulate
 
 POINTS = (0.0, 0.2e-6)
 
@@ -22,19 +22,15 @@ def figures(columns):
     return {"iout_0_ua": float(iout[0]) * 1e6, "iout_200n_ua": float(iout[1]) * 1e6}
 
 
+def measure_points(folder, header, netlist):
+    start, stop = POINTS
+    deck = sqcore.write_deck(folder, header, netlist, "zero_input", (start, stop, stop - start))
+    table = simulate(deck, "zero_input_sweep.txt")
+    return figures(measure.read_table(table, min_rows=len(POINTS)))
+
+
 def main():
-    try:
-        folder, header, netlist = signoff_paths()
-        start, stop = POINTS
-        deck = sqcore.write_deck(folder, header, netlist, "zero_input", (start, stop, stop - start))
-        table = simulate(deck, "zero_input_sweep.txt")
-        result = figures(measure.read_table(table, min_rows=len(POINTS)))
-    except (OSError, SimulationError, measure.MeasureError) as error:
-        print(f"zero_input: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_bench("zero_input", measure_points)
 
 
 if __name__ == "__main__":

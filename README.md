@@ -44,5 +44,6 @@ On a fresh machine, from the repository root:
     make test    # unit tests, layout checks and the same sign-off
 
 `make check-layout` runs the checks that extraction cannot make (guard rings closed and tied to
-their nets by metal and vias) on every built cell; a missing or garbled manifest fails it too. `make schematics` copies the built schematics over the committed ones after a sizing
-change. `.ci/run` installs what the project uses and runs `make test`.
+their nets by metal and vias) on every built cell, and fails on a missing or garbled manifest.
+`make schematics` copies the built schematics over the committed ones after a sizing change.
+`.ci/run` installs what the project uses and runs `make test`.
