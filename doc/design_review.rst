@@ -310,13 +310,17 @@ around the design, and two planted faults passed CI.
      - medium
      - Both benches take full scale from the sizing code, and the tests hold
        it and each figure against 15.81 uA written by hand. The supply of
-       the schematic at tt (167.48 uA) is held to the hand sum of the
+       the schematic at tt (167.48 uA, from the ``sqcore`` bench in
+       ``tests/test_sqcore_bench.py``) is held to the hand sum of the
        branches, 5 + 59 + 59 + 14.75 + 5 + 20 + 5 = 167.75 uA, within 1 %.
      - ``tests/test_core_bench.py`` and ``tests/test_sqcore_bench.py``
    * - A short signal cascode passed CI.
      - With the cascodes of M7 and M13 at L = 2 um the core's error moved
        from 0.49 to 0.51 % and its supply by about 3 uA, inside every row,
-       although such a cascode draws body current at 5.5 V.
+       although such a cascode draws body current at 5.5 V. These figures
+       are from the probe that found the case, not reproduced here. Under
+       the fault ``short_cascode`` the supply reads 167.62 to 170.97 uA over
+       the corners (``signoff run signoff/sqrt_extractor.toml``).
      - high
      - The sizing code refuses a pfet cascode shorter than 4 um with more
        than 3 V across it, and ``core_supply`` is a binding row at the hand
@@ -349,7 +353,8 @@ around the design, and two planted faults passed CI.
    * - The row check of the layout primitives depended on the grid.
      - Units were grouped into rows by rounding the y of their centres to
        0.01 um, so at a row centre of 3.825 um a unit moved up by 1 nm formed
-       a row of its own, while one moved down by 9 nm did not.
+       a row of its own, while one moved down by 9 nm did not (a probe on the
+       built ``mirror_n14``, not kept).
      - low
      - A row holds the units within 0.01 um above its lowest one.
      - ``tests/test_units.py``, at four row positions on each side of the
