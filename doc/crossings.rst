@@ -59,9 +59,10 @@ Current path around the quadratic cell
 Bench ``sqcore`` on the extracted ``sqrt_core``, row ``core_transfer_error``
 (at most 1.0 %). The block has no resistors or capacitors. The cascode gates
 are held at the bench's fixed voltages, so these runs do not yet include the
-bias block's own drift. Every case holds. Each figure comes from
-``signoff sim signoff/sqrt_extractor.toml sqcore --corner CORNER --at temp=T
---samples 0``.
+bias block's own drift. Every case holds, ``core_supply`` (at most 169.4 uA)
+included. The figures are from the dense layout of ``sqrt_core`` and match
+the first layout's to the third digit. Each comes from ``signoff sim
+signoff/sqrt_extractor.toml sqcore --corner CORNER --at temp=T --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -69,28 +70,35 @@ bias block's own drift. Every case holds. Each figure comes from
    * - Corner
      - Temperature
      - transfer_error_pct
+     - idd_ua
      - out_20u_ua
    * - ss_4v5
      - -40 C
      - 0.6511
+     - 167.22
      - 10.079
    * - ss_5v5
      - -40 C
-     - 0.7479
+     - 0.7478
+     - 167.36
      - 10.143
    * - tt
      - -40 C
-     - 0.6715
+     - 0.6714
+     - 167.35
      - 10.114
    * - tt
      - 125 C
      - 0.2101
-     - 10.149
+     - 167.66
+     - 10.148
    * - ff_4v5
      - 125 C
-     - 0.2617
+     - 0.2616
+     - 167.72
      - 10.172
    * - ff_5v5
      - 125 C
-     - 0.3269
+     - 0.3268
+     - 167.88
      - 10.223

@@ -334,8 +334,8 @@ around the design, and two planted faults passed CI.
      - medium
      - The ``zero_input`` bench runs the extracted ``sqrt_core`` with its own
        MP5 at the five corners and in 40 samples: -0.89 to -0.06 uA at
-       i_in = 0 over the corners and -3.05 to +0.84 uA over the samples
-       (``signoff run signoff/sqrt_extractor.toml``). The rule for the
+       i_in = 0 over the corners and -2.92 to +1.20 uA over the samples
+       (``signoff run signoff/sqrt_extractor.toml``, dense layout). The rule for the
        modulator is in Modulator requirements, section Output at zero input.
      - The stretch rows ``zero_input_0``, ``zero_input_200n`` and their
        ``_mc`` rows, and ``tests/test_zero_input_bench.py``, which holds the
@@ -395,3 +395,51 @@ around the design, and two planted faults passed CI.
        missing or garbled manifest, a check that does not exist, and one
        failing cell among passing ones.
      - ``tests/test_check.py``
+
+Area
+====
+
+The first layout of ``sqrt_core`` showed that the library drew too loosely for
+the extractor's area row. The plan was revised with a budget for every block
+(the architecture, section Area).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The library drew at about 12 % gate.
+     - ``sqrt_core`` took 22,173 um2 of the extractor's 40,000 um2
+       (``signoff run signoff/sqrt_extractor.toml`` on the first layout), with
+       single-row arrays, a cascode over every unit, metal 3 channels between
+       the rows, a side channel of eleven verticals and a ring around every
+       array. The breakdown into channels and rings and the projection of the
+       whole extractor to 53,000 to 72,000 um2 are from the plan, not
+       reproduced here.
+     - high
+     - Two-dimensional common-centroid arrays with abutting units, one
+       multi-finger cascode for each output, nets over the arrays on metal 2
+       to metal 4, the two pfet mirrors in one n-well and ring, and tap bars
+       across tall rings for the latch-up rules. ``sqrt_core`` now takes
+       9,749 um2 against its budget of 14,000 um2, with every row of the
+       block still met at the corners and in 40 samples.
+     - The stretch row ``core_area`` and a goal of at most 14,000 um2 on
+       ``sqrt_core.area_um2``, then the locked ``area`` row on the whole
+       extractor
+   * - The 40-sample worst of the core's transfer error moved with the
+       redraw.
+     - ``core_transfer_error_mc`` went from 0.67 % to 0.80 %. Over 300
+       samples both layouts give a mean of 0.45 % and a sigma of 0.10 %
+       (``signoff sim signoff/sqrt_extractor.toml sqcore --samples 300``), so
+       the change is a new draw for a changed netlist (see the finding on
+       mismatch draws and netlist order above), and the
+       worst of 40 can sit within 0.2 % of its limit.
+     - low
+     - None needed for the row, which holds. The margin is written in the
+       core's document (Current path around the quadratic cell, section
+       Coupling).
+     - ``core_transfer_error_mc``

@@ -36,15 +36,17 @@ at IOUT, which is K*sqrt(vin) with K = sqrt(I4/(4R)) for vin = i_in * R.
      - Units (W/L in um)
      - Cascodes
    * - signal, pfet
-     - M6 12, M7 12, M13 3 (4/4)
-     - on M7 and M13 (8/4, gate VCM), so M7's drain sits near M6's
+     - M6 12, M7 12, M13 3 (4/4), in 3 rows of 9
+     - one each on M7 (8 fingers of 12/4) and M13 (2 fingers of 12/4), gate
+       VCM, so M7's drain sits near M6's
    * - I4 sink, nfet
-     - MNQ 2 (diode of IQ), MNS 8 (sink at M14/M15), MNP 2 (3/16)
-     - on every unit (4/4, gate VCN)
+     - MNQ 2 (diode of IQ), MNS 8 (sink at M14/M15), MNP 2 (3/16), in 6
+       rows of 2
+     - one each on MNQ, MNS and MNP (2, 8 and 2 fingers of 4/4), gate VCN
    * - I4 source and I5, pfet
      - MPQ 2 (diode fed by MNP), MPS 8 (source into M15), MP5 2 (I5 into
-       IOUT) (5/10)
-     - on every unit (6/4, gate VCP)
+       IOUT) (5/10), in 3 rows of 4
+     - one each on MPQ, MPS and MP5 (2, 8 and 2 fingers of 6/4), gate VCP
 
 The I4 copies carry 2.5 uA a unit at about 0.5 V of overdrive, because their
 mismatch adds straight to i_in and is largest in relative terms at 2 uA. The
@@ -57,10 +59,51 @@ holds every pfet cascode with more than 3 V across it to 4 um
 (``sizing.core_cascodes``, taking VDD at 5.5 V and each drain at its lowest),
 and the row ``core_supply`` catches a cascode that draws body current anyway:
 with the signal cascodes at 2 um the core draws 170.97 uA at ss_5v5 against
-169.4 uA (fault ``short_cascode``). Each mirror is a common-centroid array from
-the mirror primitive, and the three sit with the quadratic cell inside one
-substrate ring, joined by metal 3 channels above each row of blocks and a metal
-2 channel on the right.
+169.4 uA (fault ``short_cascode``). A cascode carries the current of all its
+device's units at the same density as one a unit would, so it needs no
+matching and is drawn as one multi-finger device.
+
+Layout and area
+===============
+
+Each mirror is a two-dimensional common-centroid array from the mirror
+primitive, with a dummy at both ends of every row and the cascodes in one row
+over the array. Within a row every strip goes up to a metal 2 track of its net
+that runs over the devices, and metal 3 verticals over the array join the rows
+to the cascodes. A tap bar crosses each ring between the array and the cascode
+row, because a ring around a tall array leaves its middle more than 15 um from a
+tap (the latch-up rules LU.2 and LU.3). The two pfet mirrors share one n-well
+and its ring, and the sink has a substrate ring of its own.
+
+The core stacks the quadratic cell, the sink and the two pfet mirrors, and
+joins them over the top. Shared nets (X, Y, IOUT, PQ, VDD and VSS) each have a
+metal 3 vertical in a band over the right end of the arrays, where the narrower
+cascode rows leave the metal 3 free, and metal 4 links run from each pin to its
+vertical. The ports IIN, IQ, VCM, VCN and VCP are labelled on the mirrors' own
+pins. The space to the right of the quadratic cell, about 30 by 24 um, is kept
+for M5's isolated p-well, which the follower will add beside the quadratic
+cell's deep n-well.
+
+The areas below are the outlines in the layout that ``make layouts`` builds,
+and the total is signoff's figure ``sqrt_core.area_um2`` from ``signoff run
+signoff/sqrt_extractor.toml``. The budget is the block's share of the
+extractor's 40,000 um2 (the architecture, section Area).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+   * - signal and source mirrors in one n-well (69.4 by 62.6 um)
+     - 4,347 um2
+   * - sink mirror in its ring (70.2 by 33.6 um)
+     - 2,360 um2
+   * - quadratic cell (39.5 by 23.9 um)
+     - 942 um2
+   * - links over the quadratic cell, the space kept for M5, outer ring
+     - 2,100 um2
+   * - ``sqrt_core`` against its budget of 14,000 um2
+     - 9,749 um2 (22,173 um2 as first drawn)
 
 Results
 =======
@@ -82,7 +125,7 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
      - 0.37 to 0.49 % over the five corners, worst at ff_5v5
    * - core_transfer_error_mc
      - at most 1.0 % in each of 40 samples
-     - worst 0.67 %
+     - worst 0.80 % (see Coupling below)
    * - core_supply
      - at most 169.4 uA, the hand sum of the branches (167.75 uA) plus 1 %
      - 167.35 to 167.69 uA over the five corners
@@ -92,12 +135,52 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
        (Modulator requirements, section Output at zero input)
    * - zero_input_0_mc, zero_input_200n_mc (stretch)
      - none
-     - -3.05 to +0.84 uA and -1.79 to +1.46 uA over 40 samples
-   * - area
-     - none of its own
-     - 22,173 um2 (signoff's figure ``sqrt_core.area_um2``)
+     - -2.92 to +1.20 uA and -1.37 to +1.70 uA over 40 samples
+   * - core_area (stretch), and a goal of at most 14,000 um2
+     - 14,000 um2 budget
+     - 9,749 um2
 
 The output at i_in = 20 uA is 10.13 uA on the schematic at tt
 (``signoff sim signoff/sqrt_extractor.toml sqcore --schematic --corner tt``)
 against 10.0 uA from the square law through the mirror ratios
 (tests/test_sqcore_bench.py).
+
+Coupling
+========
+
+The redraw runs nets over the matched arrays on metal 2 to metal 4. The rows'
+figures are DC, and the extraction carries capacitance only (signoff's
+parasitics "c"), so coupling can move none of them. The corners agree with
+the first layout to the fourth digit (``core_transfer_error`` 0.3717 to
+0.4874 % against 0.3717 to 0.4876 %). The worst of 40 samples went from
+0.67 % to 0.80 %, and that is a change of draw, not of the circuit: one
+cascode a device instead of one a unit changes the netlist, and with it the
+mismatch that each seed gives every device (Design review, the finding that
+mismatch draws depend on the netlist's order). Over
+300 samples of the extracted netlist the two layouts give the same spread
+(``signoff sim signoff/sqrt_extractor.toml sqcore --samples 300``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - mean
+     - sigma
+     - worst of 300
+     - worst of samples 1 to 40
+   * - first drawing (22,173 um2)
+     - 0.448 %
+     - 0.100 %
+     - 0.814 %
+     - 0.669 %
+   * - dense drawing (9,749 um2)
+     - 0.457 %
+     - 0.102 %
+     - 0.804 %
+     - 0.804 %
+
+The schematic gives 0.632 % as its worst of the same 40 seeds (``signoff sim
+signoff/sqrt_extractor.toml sqcore --schematic --samples 40``), again a
+different draw because the extracted netlist orders its devices differently.
+The coupling the metal 4 links add matters for the bandwidth and phase-margin
+rows, which come with the follower and are measured on the extracted netlist.

@@ -232,6 +232,12 @@ CORE_MIRRORS = {
 }
 
 
+# the arrays as the layout draws them: rows of units, and the fingers of each output's one cascode
+CORE_ROWS = {"signal": 3, "sink": 6, "source": 3}
+CASCODE_FINGERS = {"signal": {"M7": 8, "M13": 2}, "sink": {"MNQ": 2, "MNS": 8, "MNP": 2},
+                   "source": {"MPQ": 2, "MPS": 8, "MP5": 2}}
+
+
 def check_cascode(kind, length, across):
     """SizingError if a pfet cascode with more than 3 V across it is shorter than 4 um."""
     if kind.startswith("pfet") and across > BODY_CURRENT_VOLTS and length < BODY_CURRENT_LENGTH - 1e-9:
@@ -294,7 +300,7 @@ def sqrt_core_netlist():
     for name, (kind, (w, l), units, reference, cascode, cascode_size, nets) in CORE_MIRRORS.items():
         lines.append(f"* {name} mirror")
         lines += mirror.netlist(kind, number(w), number(l), units, reference, cascode, nets,
-                                (number(cascode_size[0]), number(cascode_size[1])))
+                                (number(cascode_size[0]), number(cascode_size[1])), CASCODE_FINGERS[name])
     lines += ["* quadratic cell, deep n-well on VDD", "Xquad X Y IOUT VSS VDD quadratic_cell", ".ends"]
     return "\n".join(lines) + "\n"
 

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 import ringgds
-from liroot.layout.guard import MET1, TAP, check_rings, inspect_rings, read_declarations
+from liroot.layout.guard import MET1, TAP, check_rings, inspect_rings, read_declarations, substrate_ring
+from liroot.layout.magic import Cell, LayoutError, Rect
 from ringgds import body_ring, body_tie, frame, rail_ring, rail_tie, ring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,3 +233,47 @@ def test_command_line(tmp_path, arguments, code):
     command = [sys.executable, "-m", "liroot.layout.guard", "check", str(tmp_path / arguments[0])] + arguments[1:]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == code, result.stdout + result.stderr
+
+
+# tap bars across a ring
+
+def barred(cut_bar=False):
+    """The tied ring with a tap bar across it at y = 10 um in the child cell, 15.5 um on the centre
+    line's scale; cut_bar leaves a gap in the bar's metal."""
+    shapes, labels = rail_tie()
+    pieces = [db.DBox(0, 9.5, 9, 10.5), db.DBox(11, 9.5, 20, 10.5)] if cut_bar else [db.DBox(0, 9.5, 20, 10.5)]
+    shapes[TAP] = shapes[TAP] + [db.DBox(0, 9.5, 20, 10.5)]
+    shapes[MET1] = shapes[MET1] + pieces
+    return shapes, labels
+
+
+def test_ring_with_its_bar_passes(tmp_path):
+    shapes, labels = barred()
+    assert ties(tmp_path, shapes, labels, [rail_ring("VSS") | {"bars": [15.0]}]) == []
+
+
+def test_cut_bar_fails(tmp_path):
+    shapes, labels = barred(cut_bar=True)
+    problems = ties(tmp_path, shapes, labels, [rail_ring("VSS") | {"bars": [15.0]}])
+    assert fails_with(problems, "encloses 1 openings, expected 2: a side or a tap bar is cut")
+
+
+def test_bar_the_ring_does_not_declare_fails(tmp_path):
+    shapes, labels = barred()
+    assert fails_with(ties(tmp_path, shapes, labels), "encloses 2 openings, expected 1")
+
+
+@pytest.mark.parametrize("bars", [[5.5], [30.0], ["15"]])
+def test_bar_outside_its_ring_is_refused(tmp_path, bars):
+    shapes, labels = barred()
+    problems = ties(tmp_path, shapes, labels, [rail_ring("VSS") | {"bars": bars}])
+    assert fails_with(problems, "tap bars that are not heights inside it")
+
+
+def test_drawn_bar_must_lie_inside_the_ring():
+    cell = Cell("bars")
+    with pytest.raises(LayoutError, match="must cross the ring"):
+        substrate_ring(cell, Rect(0, 0, 20000, 20000), "VSS", bars=[20000])
+    substrate_ring(cell, Rect(0, 0, 20000, 20000), "VSS", bars=[10000])
+    assert cell.rings[-1].bars == (10000,)
+    assert cell.rings[-1].manifest()["bars"] == [10.0]

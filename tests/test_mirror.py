@@ -63,59 +63,64 @@ def test_samples_pass(built, name):
 
 
 def test_centroid_by_hand(built):
-    # nfet w = 3, l = 4: outline 4.58 um wide, units at a 5.78 um pitch, the ring's outer edge
-    # 0.9 + 0.185 um left of the first dummy, the instance box centred on the outline.
-    # Column c (dummy at 0, then OUT OUT REF OUT OUT) is centred at 1.085 + 2.29 + 5.78 c.
-    # REF at c = 3 gives 20.715 um, OUT at 1, 2, 4, 5 gives (9.155 + 14.935 + 26.495 + 32.275) / 4 = 20.715 um.
-    # In y the bar region puts the row 1.885 um up and the box centre 1.94 um above that: 3.825 um.
+    # nfet w = 3, l = 4: outline 4.58 by 3.88 um, units at a 4.88 um pitch with 0.3 um more after the
+    # left dummy for the gate bar's via, the ring's outer edge 0.9 + 0.185 um left of and below the
+    # first dummy, the instance box centred on the outline. Column c >= 1 is centred at
+    # 1.085 + 0.3 + 2.29 + 4.88 c, so the centre column c = 3 sits at 18.315 um, and the arrangement is
+    # point symmetric about it. The two rows are 4.18 um apart with box centres 1.085 + 1.94 and
+    # 1.085 + 1.94 + 4.18 um up: 5.115 um.
     gds = str(built / "gds" / "mirror_n14.gds")
     centroids, problems = mirror.inspect_layout(gds, "mirror_n14", manifest(built, "mirror_n14")["checks"]["mirror"])
     assert problems == []
-    assert centroids["REF"] == pytest.approx((20.715, 3.825), abs=1e-6)
-    assert centroids["OUT"] == pytest.approx((20.715, 3.825), abs=1e-6)
+    assert centroids["REF"] == pytest.approx((18.315, 5.115), abs=1e-6)
+    assert centroids["OUT"] == pytest.approx((18.315, 5.115), abs=1e-6)
 
 
-def test_moved_unit_shifts_centroid_by_a_quarter(built, tmp_path):
-    # one of four OUT units 1 um right moves OUT's centroid by 0.25 um
+def test_moved_unit_shifts_centroid_by_an_eighth(built, tmp_path):
+    # one of eight OUT units 1 um right moves OUT's centroid by 0.125 um
     problems = problems_of(built, tmp_path, "mirror_n14", move("OUT_0", 1.0))
-    assert says(problems, "centroid of OUT at (20.965, 3.825) um")
-    assert says(problems, "by (+0.250, +0.000)")
+    assert says(problems, "centroid of OUT at (18.440, 5.115) um")
+    assert says(problems, "by (+0.125, ")
 
 
-@pytest.mark.parametrize("shift, passes", [(0.19, True), (0.21, False), (-0.19, True), (-0.21, False)])
-def test_centroid_tolerance(built, tmp_path, shift, passes):
-    # a quarter of the shift against 0.05 um
-    problems = problems_of(built, tmp_path, "mirror_n14", move("OUT_1", shift))
+@pytest.mark.parametrize("unit, shift, passes", [("OUT_1", 0.39, True), ("OUT_1", 0.41, False),
+                                                 ("OUT_1", -0.39, True), ("OUT_1", -0.41, False),
+                                                 ("REF_1", 0.098, True), ("REF_1", 0.102, False)])
+def test_centroid_tolerance(built, tmp_path, unit, shift, passes):
+    # an eighth of the shift for OUT, half of it for REF, against 0.05 um
+    problems = problems_of(built, tmp_path, "mirror_n14", move(unit, shift))
     assert (problems == []) == passes, problems
 
 
-@pytest.mark.parametrize("unit, device, reference, row_y, other", [("OUT_1", "OUT", "REF", 4.3, "COUT"),
-                                                                    ("COUT_2", "COUT", "CREF", 10.35, "OUT")])
-@pytest.mark.parametrize("shift, passes", [(0.196, True), (0.204, False), (-0.196, True), (-0.204, False)])
-def test_centroid_tolerance_in_y(built, tmp_path, unit, device, reference, row_y, other, shift, passes):
-    # pfet w = 3 units are 4.0 um high (w + 1.0), so a box centre is 2.0 um above its row. The n-well
-    # reaches 0.6 um below the ring's centre line and the first bar's lower edge is 0.9 um above it,
-    # so the bar's centre is 0.6 + 0.9 + 0.15 = 1.65 um up the outline and the mirror row 0.65 um
-    # higher: 2.3 um, centres at 4.3 um. The cascode row adds the unit, 0.7 um to the rail track,
-    # 0.7 um to the VB bar and 0.65 um to the row: 8.35 um, centres at 10.35 um.
-    # One of four units moved by d puts its device's centroid d / 4 off the reference's, so 0.196 um
-    # gives 0.049 um and 0.204 um gives 0.051 um against 0.05 um.
+@pytest.mark.parametrize("unit, device, count, other", [("OUT_1", "OUT", 8, "REF"), ("REF_1", "REF", 2, "OUT")])
+@pytest.mark.parametrize("limit, passes", [(0.98, True), (1.02, False), (-0.98, True), (-1.02, False)])
+def test_centroid_tolerance_in_y(built, tmp_path, unit, device, count, other, limit, passes):
+    # pfet w = 3 units are 4.0 um high (w + 1.0) and the rows 4.3 um apart. The ring's outer edge is
+    # 0.9 + 0.6 um below the first row, so the box centres sit at 1.5 + 2.0 and 1.5 + 2.0 + 4.3 um:
+    # every device's centroid at 5.65 um. One of count units moved by d puts its device's centroid
+    # d / count off, so a move of limit * count * 0.05 um lands just inside or just past 0.05 um.
     # A unit moved by more than 0.01 um also leaves its row, and the row check reports a third row.
+    shift = round(limit * count * 0.05, 4)
     path = edit(built, tmp_path, "mirror_p14c", move(unit, 0, shift))
     expected = manifest(built, "mirror_p14c")["checks"]["mirror"]
     centroids, problems = mirror.inspect_layout(path, "mirror_p14c", expected)
-    assert centroids[reference][1] == pytest.approx(row_y, abs=1e-6)
-    assert centroids[device][1] == pytest.approx(row_y + shift / 4, abs=1e-6)
-    assert says(problems, f"centroid of {device}") != passes, problems
+    assert centroids[other][1] == pytest.approx(5.65, abs=1e-6)
+    assert centroids[device][1] == pytest.approx(5.65 + shift / count, abs=1e-6)
+    # OUT is the device compared with REF, so a moved REF shows as OUT off the other way
+    offset = shift / count if device == "OUT" else -shift / count
+    assert says(problems, "centroid of OUT") != passes, problems
     if not passes:
-        assert says(problems, f"by (+0.000, {shift / 4:+.3f}), more than 0.05 um"), problems
-    assert not says(problems, f"centroid of {other}"), problems
+        assert says(problems, f".000, {offset:+.3f}), more than 0.05 um"), problems
     assert says(problems, "3 rows of units, expected 2"), problems
 
 
-def test_cascode_centroid_checked(built, tmp_path):
-    problems = problems_of(built, tmp_path, "mirror_p14c", move("COUT_2", 2.0))
-    assert says(problems, "centroid of COUT")
+def test_cascodes_are_one_device_each(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "mirror_p14c.gds"))
+    names = {str(instance.property(INSTANCE_NAME)) for instance in layout.cell("mirror_p14c").each_inst()}
+    assert {"CREF", "COUT"} <= names
+    assert not any(name.startswith(("CREF_", "COUT_")) for name in names)
+    assert manifest(built, "mirror_p14c")["checks"]["mirror"]["groups"] == [["REF", "OUT"]]
 
 
 def test_swapped_units_fail(built, tmp_path):
@@ -138,7 +143,7 @@ def test_missing_dummy_fails(built, tmp_path, name, dummy, end):
 
 def test_missing_unit_fails(built, tmp_path):
     problems = problems_of(built, tmp_path, "mirror_n14", lambda layout, instances: instances["OUT_2"].delete())
-    assert says(problems, "3 units of OUT, expected 4")
+    assert says(problems, "7 units of OUT, expected 8")
     assert says(problems, "centroid of OUT")
 
 
@@ -219,4 +224,42 @@ def test_command_line(built):
     command = [sys.executable, "-m", "liroot.layout.check", str(built), "--cell", "mirror_p14c"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "centroid COUT: (22.390, 10.350) um" in result.stdout
+    assert "centroid OUT: (19.590, 5.650) um" in result.stdout
+
+
+# one cascode a device
+
+def test_cascode_fingers_carry_all_units():
+    # 12 units of 8 um in 8 fingers are 12 um each; 3 units in 2 fingers 12 um each
+    units = {"M6": 12, "M7": 12, "M13": 3}
+    assert mirror.cascode_widths(units, ["M7", "M13"], (8, 4), {"M7": 8, "M13": 2}) == {"M7": (8, 12000),
+                                                                                         "M13": (2, 12000)}
+    assert mirror.cascode_widths(units, ["M7"], (8, 4), None) == {"M7": (12, 8000)}
+
+
+@pytest.mark.parametrize("fingers, message", [
+    ({"M13": 2}, "do not split into 2 fingers"),
+    ({"M6": 2}, "which has no cascode"),
+    ({"M13": 0}, "cascode fingers of M13"),
+])
+def test_bad_cascode_fingers_raise(fingers, message):
+    with pytest.raises(LayoutError, match=message):
+        mirror.cascode_widths({"M6": 12, "M13": 3}, ["M13"], (1.005, 4), fingers)
+
+
+def test_schematic_has_one_cascode_a_finger():
+    lines = mirror.netlist("pfet_g5v0d10v5", "4", "4", {"M6": 12, "M7": 12, "M13": 3}, "M6", ["M7", "M13"],
+                           {"M7": "X", "M13": "IOUT", "VB": "VCM", "IN": "IIN"}, ("8", "4"), {"M7": 8, "M13": 2})
+    cascodes = [line.split() for line in lines if line.startswith("XC")]
+    assert len(cascodes) == 10
+    assert {tuple(line[1:4]) for line in cascodes if line[0].startswith("XCM7_")} == {("X", "VCM", "M7_D")}
+    assert {line[6] for line in cascodes} == {"w=12"}
+    units = [line.split() for line in lines if line.startswith("XM7_")]
+    assert len(units) == 12 and {line[1] for line in units} == {"M7_D"}
+
+
+def test_crowded_verticals_raise():
+    # a one-finger cascode puts its output over its own source vertical's neighbour
+    with pytest.raises(LayoutError, match="closer than 1000 nm"):
+        mirror.draw(Cell("crowded"), 0, 0, "nfet_g5v0d10v5", 3, 0.5, {"REF": 1, "OUT": 4}, cascode=["OUT"],
+                    cascode_size=(0.5, 0.5), cascode_fingers={"OUT": 1})

@@ -19,22 +19,28 @@ and the grid then has an odd number of rows and columns. A 1:3 mirror of a
 a single reference unit is refused. Each row gets the same number of dummy
 units at both ends.
 
-Each row has its gate bar on metal 1 below it, with a stub to every real unit's
-gate, and its tracks on metal 3 above it: the rail track first, then one drain
-track for the reference (IN) and one for each output. Every source and drain is
-taken up to its track on metal 2. The bars and tracks end on metal 2 spines to
-the right of the array, one for each net, and each spine runs up over the ring
-into a 1 um stub that is the net's pin. IN carries both the reference's drain
-and the common gate, which makes the reference a diode. The rail pin is a
-metal 2 stub on the ring itself.
+The array is drawn dense. Generator outlines abut in a row (0.3 um apart for
+the nfet, whose diffusion needs it), rows are 0.3 um apart, and the gap after
+the left dummies is a little wider to hold the via that joins each row's gate
+bar to IN. The gate bar is metal 1 through the lower gate contacts of the real
+units. Dummies have their gate tied to their own strips and both strips on the
+rail. Over each row run metal 2 tracks, one for the reference's drain net, one
+for each output's and one for the rail, and every strip has a via up to its
+track. Metal 3 verticals over the array join the rows: IN in the gap after the
+left dummies, each uncascoded output over the left dummy, and the rail over the
+right side of the ring, where the rail tracks also drop onto the ring. The
+whole array sits in one ring, so a block with several arrays of a kind can put
+them in one well and one ring of its own (``ring=False``).
 
-With a cascode, every cascoded device gets a second row over its mirror row,
-one cascode unit straight above each of its units. Each mirror unit's drain
-goes up on metal 2 to the source of its own cascode unit, and the cascode's
-drain goes to the device's track, so IN is then the reference cascode's drain.
-The cascode gates share a metal 1 bar on VB. Where a device has no cascode (M6
-in the 12:12:3 mirror), its slot in the cascode row holds a dummy and its
-drains pass over that dummy to the tracks.
+With a cascode, each cascoded device gets one multi-finger cascode that carries
+all its units, in a row over the array, instead of a cascode over every unit.
+Cascodes are not matched, so they need no dummies and no centroid. The units of
+a cascoded device share one drain node, which a metal 3 vertical takes up to
+the cascode's sources, and a metal 3 pin over the cascode's drains is the
+output. The reference's cascode drains reach IN on a metal 2 level of their
+own. A tap bar crosses the ring between the array and the cascode row, so that
+no device of a tall ring is more than 15 um from a tap (LU.2 and LU.3), and the
+ring check counts the bar as one more opening of that ring.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +74,32 @@ drains pass over that dummy to the tracks.
    * - ``cascode``
      - ``["A"]``
      - True for every device, or the devices that are cascoded
+   * - ``cascode_size``
+     - (8, 4)
+     - the cascode's W and L for one unit of its device (um)
+   * - ``cascode_fingers``
+     - ``{"A": 8}``
+     - fingers of each device's cascode, one a unit by default; the width of a
+       finger is the device's cascode width over its fingers
+   * - ``ring``
+     - True
+     - False when the caller draws one ring around this and other arrays
 
-The function returns the outline, the ring's centre line and the pins, each a
-metal 2 rectangle keyed IN, VB, RAIL or the output's name. A block that needs
-the schematic calls ``liroot.layout.mirror.netlist`` with the same parameters.
-A bad parameter raises ``LayoutError`` before Magic runs, for example zero
-units, an unknown device, two odd counts, or units that do not fill the rows.
+The function returns the outline, the ring's centre line, the heights of its
+tap bars and the pins, each a metal 3 rectangle keyed IN, VB, RAIL or the
+output's name. A block that needs the schematic calls
+``liroot.layout.mirror.netlist`` with the same parameters; it writes the
+cascode as one instance a finger. A bad parameter raises ``LayoutError`` before
+Magic runs, for example zero units, an unknown device, two odd counts, units
+that do not fill the rows, or cascode fingers that do not split the width on
+the 5 nm grid.
 
-The sample cells are mirror_n14, a 1:4 nfet mirror of 3/4 units (ports IN, OUT
-and VSS), and mirror_p14c, a cascoded 1:4 pfet mirror of 3/4 units in an
-n-well ring inside a substrate ring (ports IN, OUT, VB, VDD and VSS). The
-check ``python3 -m liroot.layout.check build
---cell CELL`` prints the
-centroids it computed. It reads the units back from the GDS and confirms:
+The sample cells are mirror_n14, a 1:4 nfet mirror of 3/4 units (2 reference
+and 8 output units in two rows, ports IN, OUT and VSS), and mirror_p14c, the
+same ratio in pfet with a cascode of 2 and 4 fingers on the reference and the
+output, in an n-well ring inside a substrate ring (ports IN, OUT, VB, VDD and
+VSS). The check ``python3 -m liroot.layout.check build --cell CELL`` prints
+the centroids it computed. It reads the units back from the GDS and confirms:
 
 .. list-table::
    :header-rows: 1
@@ -89,18 +108,24 @@ centroids it computed. It reads the units back from the GDS and confirms:
    * - Item
      - Passes when
    * - Unit count
-     - every device, cascode (``CREF``, ``COUT``) and the dummies have exactly
-       the expected number of units
+     - every device and the dummies have exactly the expected number of units
    * - Dummies
      - every row starts and ends with a dummy unit
    * - Order
      - every row reads the expected devices from left to right
    * - Centroid
      - each output's centroid is within 0.05 um of the reference's, in x and in
-       y, and each cascode's within 0.05 um of the reference cascode's
+       y
 
 A missing or unreadable GDS, a missing cell or a layout without units fails.
+``signoff run signoff/sqrt_extractor.toml`` prints the samples' areas: 392 um2
+for mirror_n14 and 1,009 um2 for mirror_p14c, against 485 and 989 um2 for the
+first drawing of half as many units.
+
+The pictures are made by ``make layouts`` into ``build/pictures``.
 
 .. image:: ../../build/pictures/mirror_n14.png
 
 .. image:: ../../build/pictures/mirror_p14c.png
+
+.. image:: ../../build/pictures/sqrt_core.png

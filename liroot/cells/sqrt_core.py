@@ -3,55 +3,61 @@
 from liroot import sizing
 from liroot.cells import quadratic_cell
 from liroot.layout import guard, mirror
-from liroot.layout.magic import Cell, Rect, nm
+from liroot.layout.magic import Cell, LayoutError, Rect
 
 NAME = "sqrt_core"
 
-TRACK = 400
-TRACK_PITCH = 1000
-CHANNEL_CLEAR = 800   # block outline to its first track
-BLOCK_GAP = 2500      # last track of a channel to the next block
-SIDE_GAP = 2000       # widest block to the first vertical of the side channel
-VERTICAL = 400
-VIA2 = 280
-RING_CLEAR = 2000     # side channel and blocks to the outer ring
-
-# nets in the side channel, the ports first
-NETS = ["VSS", "VDD", "IIN", "IQ", "IOUT", "VCM", "VCN", "VCP", "X", "Y", "PQ"]
-PORTS = [net for net in NETS if net in sizing.CORE_PORTS]
-
 DUMMIES = {"sink": "DUMMYN", "source": "DUMMYP", "signal": "DUMMYS"}
 
-BLOCK_SPACE = 3000    # between blocks side by side
+# nm
+CHANNEL_CLEAR = 600   # quadratic cell to the first link over it
+BLOCK_GAP = 1500      # between the sink's ring and the quadratic cell's links
+NWELL_GAP = 1500      # sink outline to the n-well of the two pfet mirrors
+BAND_CLEAR = 1000     # block metal 3 to the first core vertical
+BAND_PITCH = 1200
+VERTICAL = 400
+LINK = 400            # metal 4 links from the blocks' pins to the core verticals
+LINK_PITCH = 1000
+LINK_END = 300        # a link's via from the end of its pin
+STACK = 320
+OUTER_CLEAR = 1500    # outlines to the outer ring's centre line
 
-# rows of blocks from the bottom, each block with the rows of its mirror
-FLOORPLAN = [[("sink", 2), ("quadratic", None)], [("source", 1)], [("signal", 1)]]
+# core verticals on metal 3, left to right, over the right end of the arrays
+BAND = ["X", "Y", "IOUT", "PQ", "VDD", "VSS"]
+# ports that sit on a block's pin rather than on a core vertical
+PIN_PORTS = {("signal", "IN"): "IIN", ("signal", "VB"): "VCM", ("sink", "IN"): "IQ", ("sink", "VB"): "VCN",
+             ("source", "VB"): "VCP"}
+QUADRATIC_NETS = {"IIN": "X", "I4": "Y", "IOUT": "IOUT", "VSS": "VSS", "DNW": "VDD"}
 
 
-def _draw_block(cell, checks, name, rows, x, y):
-    """Draw one block with its outline's lower left at (x, y) um; return outline and pins by net.
+def _stack(cell, x, y, bottom, top):
+    cell.via_stack(Rect(x - STACK // 2, y - STACK // 2, x + STACK // 2, y + STACK // 2), bottom, top)
 
-    The block's rings are renamed onto the core's nets, so the layout check ties each to its own.
-    """
+
+def _draw_mirror(cell, checks, name, x, y, ring):
+    """One mirror with its outline's lower left at (x, y) nm; its rings are renamed onto the core's nets."""
     first_ring = len(cell.rings)
-    if name == "quadratic":
-        w, l = sizing.quadratic_cell_size()
-        probe = quadratic_cell.draw_into(Cell("probe"), w, l, 0, 0)
-        dx, dy = probe.outline.x0, probe.outline.y0
-        block = quadratic_cell.draw_into(cell, w, l, x - dx / 1000, y - dy / 1000)
-        nets = {"IIN": "X", "I4": "Y", "IOUT": "IOUT", "VSS": "VSS", "DNW": "VDD"}
-        guard.rename_rings(cell, first_ring, nets)
-        return block.outline, {nets[key]: pin for key, pin in block.pins.items()}
     kind, (w, l), units, reference, cascode, cascode_size, nets = sizing.CORE_MIRRORS[name]
-    drawn = mirror.draw(cell, x, y, kind, w, l, units, reference=reference, rows=rows, cascode=cascode,
-                        cascode_size=cascode_size, dummy=DUMMIES[name])
+    drawn = mirror.draw(cell, x / 1000, y / 1000, kind, w, l, units, reference=reference,
+                        rows=sizing.CORE_ROWS[name], cascode=cascode, cascode_size=cascode_size,
+                        cascode_fingers=sizing.CASCODE_FINGERS[name], dummy=DUMMIES[name], ring=ring)
     guard.rename_rings(cell, first_ring, {mirror.RAIL[kind]: nets["RAIL"]})
     checks.setdefault("mirror", []).append(drawn.expected)
-    return drawn.outline, {nets[key]: pin for key, pin in drawn.pins.items()}
+    return drawn, nets
 
 
-def _via2(cell, x, y):
-    cell.via_stack(Rect(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2), "m2", "m3")
+def _link_levels(pins):
+    """A metal 4 level for each pin (net, Rect), inside the pin, LINK_PITCH apart."""
+    levels = {}
+    last = None
+    for net, rect in sorted(pins, key=lambda item: (item[1].y0, item[1].x0)):
+        y = rect.y0 + LINK_END if last is None else max(rect.y0 + LINK_END, last + LINK_PITCH)
+        y = (y // 10) * 10
+        if y > rect.y1 - LINK_END:
+            raise LayoutError(f"no room for a link to {net} on its pin {rect}")
+        levels[(net, rect)] = y
+        last = y
+    return levels
 
 
 def draw():
@@ -59,55 +65,83 @@ def draw():
     cell = Cell(NAME)
     checks = {}
 
-    # rows of blocks, each row followed by a channel with one metal 3 track for each pin in it
-    placed = []
-    y = 0
-    for row in FLOORPLAN:
-        x = 0
-        blocks = []
-        for name, rows in row:
-            outline, pins = _draw_block(cell, checks, name, rows, x / 1000, y / 1000)
-            blocks.append((outline, pins))
-            x = outline.x1 + BLOCK_SPACE
-            x = (x // 10) * 10
-        first = max(outline.y1 for outline, _ in blocks) + CHANNEL_CLEAR
-        # the leftmost pin takes the highest track, so no track runs over another pin's riser
-        ordered = sorted(((pin[1].x0, index) for index, (_, pins) in enumerate(blocks) for pin in pins.values()),
-                         reverse=True)
-        track = {key: first + k * TRACK_PITCH for k, key in enumerate(ordered)}
-        for index, (outline, pins) in enumerate(blocks):
-            tracks = {net: track[(pin[1].x0, index)] for net, pin in pins.items()}
-            placed.append((outline, pins, tracks))
-        y = max(track.values()) + BLOCK_GAP
-        y = (y // 10) * 10
+    # quadratic cell at the bottom left
+    first_ring = len(cell.rings)
+    w, l = sizing.quadratic_cell_size()
+    probe = quadratic_cell.draw_into(Cell("probe"), w, l, 0, 0)
+    quad = quadratic_cell.draw_into(cell, w, l, -probe.outline.x0 / 1000, -probe.outline.y0 / 1000)
+    guard.rename_rings(cell, first_ring, QUADRATIC_NETS)
+    quad_levels = {net: quad.outline.y1 + CHANNEL_CLEAR + k * LINK_PITCH
+                   for k, net in enumerate(["VSS", "X", "Y", "IOUT", "VDD"])}
 
-    right = max(outline.x1 for outline, _, _ in placed)
-    vertical_x = {net: right + SIDE_GAP + k * TRACK_PITCH for k, net in enumerate(NETS)}
+    # sink over the quadratic cell's links, the two pfet mirrors in one n-well over the sink
+    sink_y = max(quad_levels.values()) + LINK // 2 + BLOCK_GAP
+    sink, sink_nets = _draw_mirror(cell, checks, "sink", 0, sink_y, True)
+    source, source_nets = _draw_mirror(cell, checks, "source", 0, sink.outline.y1 + NWELL_GAP, False)
+    signal_y = source.ring.y1 - guard.NWELL_OVER_TAP
+    signal, signal_nets = _draw_mirror(cell, checks, "signal", 0, signal_y, False)
+    nwell = source.ring.union(signal.ring)
+    guard.nwell_ring(cell, nwell, "VDD", bars=source.taps + signal.taps)
 
-    # pins up to their tracks, tracks across to the side channel
-    reach = {}
-    for outline, pins, tracks in placed:
-        for net, (layer, pin) in pins.items():
-            x, track_y = pin.centre[0], tracks[net]
-            cell.box("m2", Rect(pin.x0, pin.y0, pin.x1, track_y + VIA2 // 2 + 100))
-            _via2(cell, x, track_y)
-            cell.box("m3", Rect(x, track_y - TRACK // 2, vertical_x[net], track_y + TRACK // 2))
-            _via2(cell, vertical_x[net], track_y)
-            low, high = reach.get(net, (track_y, track_y))
-            reach[net] = (min(low, track_y), max(high, track_y))
+    blocks = {"sink": (sink, sink_nets), "source": (source, source_nets), "signal": (signal, signal_nets)}
 
-    # the outer substrate ring, with VSS's vertical taken down to it
-    top = max(high for _, high in reach.values()) + RING_CLEAR
-    outer = Rect(-RING_CLEAR, -RING_CLEAR, vertical_x[NETS[-1]] + RING_CLEAR, top)
+    # core verticals between the blocks' own metal 3 and the rails of the wider arrays
+    inner = [rect for drawn, _ in blocks.values() for key, (_, rect) in drawn.pins.items() if key != "RAIL"]
+    inner.append(signal.pins["RAIL"][1])
+    band_x = {net: max(rect.x1 for rect in inner) + BAND_CLEAR + VERTICAL // 2 + k * BAND_PITCH
+              for k, net in enumerate(BAND)}
+    limit = min(source.pins["RAIL"][1].x0, sink.pins["RAIL"][1].x0) - BAND_CLEAR
+    if max(band_x.values()) + VERTICAL // 2 > limit:
+        raise LayoutError(f"the core verticals end at {max(band_x.values())} nm, past the rails at {limit} nm")
+    reach = {net: [] for net in BAND}
+
+    def link(net, x, y, bottom="m3"):
+        """Metal 4 from a via stack at (x, y) to the core vertical of net."""
+        _stack(cell, x, y, bottom, "m4")
+        _stack(cell, band_x[net], y, "m3", "m4")
+        cell.box("m4", Rect(min(x, band_x[net]) - STACK // 2, y - LINK // 2, max(x, band_x[net]) + STACK // 2,
+                            y + LINK // 2))
+        reach[net].append(y)
+
+    # quadratic cell's pins up to their links
+    for key, (layer, pin) in quad.pins.items():
+        net = QUADRATIC_NETS[key]
+        y = quad_levels[net]
+        x = pin.centre[0]
+        cell.box("m2", Rect(pin.x0, pin.y0, pin.x1, y + STACK // 2))
+        link(net, x, y, "m2")
+
+    # each mirror's pins on shared nets, and the n-well ring's tie to VDD beside the signal mirror
+    nwell_tie = Rect(nwell.x1 - VERTICAL // 2, signal.ring.y0 + 1000, nwell.x1 + VERTICAL // 2,
+                     signal.ring.y1 - 1000)
+    for name, (drawn, nets) in blocks.items():
+        pins = [(nets[key], rect) for key, (_, rect) in drawn.pins.items() if nets[key] in BAND]
+        if name == "signal":
+            pins.append(("VDD ring", nwell_tie))
+        for (net, rect), y in _link_levels(pins).items():
+            if net == "VDD ring":
+                link("VDD", nwell.x1, y, "m1")
+            else:
+                link(net, rect.centre[0], y)
+
+    # outer substrate ring, tied to VSS's vertical at its top
+    outline = quad.outline
+    for drawn, _ in blocks.values():
+        outline = outline.union(drawn.outline)
+    outline = outline.union(Rect(outline.x0, outline.y0, max(band_x.values()) + VERTICAL, outline.y1))
+    outer = outline.grow(OUTER_CLEAR)
     guard.substrate_ring(cell, outer, "VSS")
-    reach["VSS"] = (outer.y0, reach["VSS"][1])
-    cell.via_stack(Rect(vertical_x["VSS"] - 130, outer.y0 - 130, vertical_x["VSS"] + 130, outer.y0 + 130), "m1", "m2")
+    _stack(cell, band_x["VSS"], outer.y1, "m1", "m3")
+    reach["VSS"].append(outer.y1)
 
-    # side channel, with the ports labelled at the top of their verticals
-    for net, x in vertical_x.items():
-        low, high = reach[net]
-        rect = Rect(x - VERTICAL // 2, low - 500, x + VERTICAL // 2, high + 500)
-        cell.box("m2", rect)
-        if net in PORTS:
-            cell.label(net, "m2", Rect(rect.x0, high, rect.x1, high + 500))
+    # core verticals, with the ports labelled on them and on the blocks' pins
+    for net, x in band_x.items():
+        low, high = min(reach[net]), max(reach[net])
+        rect = Rect(x - VERTICAL // 2, low - STACK // 2 - 100, x + VERTICAL // 2, high + STACK // 2 + 100)
+        cell.box("m3", rect)
+        if net in sizing.CORE_PORTS:
+            cell.label(net, "m3", rect)
+    for (name, key), port in PIN_PORTS.items():
+        layer, rect = blocks[name][0].pins[key]
+        cell.label(port, layer, rect)
     return cell, checks

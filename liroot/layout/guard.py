@@ -17,6 +17,7 @@ TAP_HALF = 185
 LI_HALF = 85
 M1_HALF = 115
 CONTACT_SHORT = 300
+BAR_CONTACT_SHORT = 600
 
 # n-well beyond the centre line of an n-tap ring
 NWELL_OVER_TAP = 600
@@ -55,6 +56,7 @@ class Ring:
     centre: Rect
     net: str
     body: tuple = None
+    bars: tuple = ()
 
     def manifest(self):
         """The ring as the build writes it into the manifest, lengths in um."""
@@ -63,6 +65,8 @@ class Ring:
         if self.body:
             device, strip, (x, y) = self.body
             entry["body"] = {"device": device, "strip": strip, "at": [x / 1000, y / 1000]}
+        if self.bars:
+            entry["bars"] = [y / 1000 for y in self.bars]
         return entry
 
 
@@ -72,12 +76,14 @@ def _ring_net(net):
     return net
 
 
-def tap_ring(cell, centre, kind, net, body=None, strip=0):
+def tap_ring(cell, centre, kind, net, body=None, strip=0, bars=()):
     """Closed ring of tap, li and metal 1 on the centre line rect; kind is 'p' or 'n'.
 
     net is the net the ring is tied to. A ring that is the body tie of a device in an isolated
     p-well names that device as body (a Device) and the source/drain strip its metal joins; the
-    caller draws that metal. The cell records the ring for the layout check.
+    caller draws that metal. bars are the y (nm) of tap bars across the ring from side to side, which
+    keep every device of a tall ring within the latch-up distance of a tap. The cell records the
+    ring for the layout check.
     """
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind must be p or n, not {kind!r}")
@@ -88,36 +94,41 @@ def tap_ring(cell, centre, kind, net, body=None, strip=0):
     if centre.width < 2 * CONTACT_SHORT + 600 or centre.height < 2 * CONTACT_SHORT + 600:
         raise LayoutError(f"ring {centre} is too small for its contacts")
     diff, contact = ("mvpsd", "mvpsc") if kind == "p" else ("mvnsd", "mvnsc")
-    sides = _sides(centre)
+    bars = tuple(sorted(bars))
+    if any(not centre.y0 + 2 * CONTACT_SHORT < y < centre.y1 - 2 * CONTACT_SHORT for y in bars):
+        raise LayoutError(f"tap bars {bars} must cross the ring {centre} inside it")
+    sides = _sides(centre) + [(centre.x0, y, centre.x1, y) for y in bars]
+    # a bar's contacts stop short of the sides' own, for contact spacing at the junction
+    shorten = [CONTACT_SHORT] * 4 + [BAR_CONTACT_SHORT] * len(bars)
     # contacts go on after their layers, or Magic paints over them
     for side in sides:
         cell.box(diff, _band(*side, TAP_HALF, TAP_HALF))
     for side in sides:
         cell.box("li", _band(*side, LI_HALF, LI_HALF))
-    for side in sides:
-        cell.box(contact, _band(*side, LI_HALF, LI_HALF - CONTACT_SHORT))
+    for side, short in zip(sides, shorten):
+        cell.box(contact, _band(*side, LI_HALF, LI_HALF - short))
     for side in sides:
         cell.box("m1", _band(*side, M1_HALF, M1_HALF))
-    for side in sides:
-        cell.box("mcon", _band(*side, LI_HALF, LI_HALF - CONTACT_SHORT))
-    cell.rings.append(Ring(centre, net, tie))
+    for side, short in zip(sides, shorten):
+        cell.box("mcon", _band(*side, LI_HALF, LI_HALF - short))
+    cell.rings.append(Ring(centre, net, tie, bars))
     return centre
 
 
-def substrate_ring(cell, centre, net, body=None, strip=0):
+def substrate_ring(cell, centre, net, body=None, strip=0, bars=()):
     """P-tap ring on net: VSS, or the net of body's strip for a body tie in an isolated p-well."""
-    return tap_ring(cell, centre, "p", net, body, strip)
+    return tap_ring(cell, centre, "p", net, body, strip, bars)
 
 
-def nwell_ring(cell, centre, net):
+def nwell_ring(cell, centre, net, bars=()):
     """N-well over the ring and all inside it, with the n-tap ring on net that biases it."""
     cell.box("nwell", centre.grow(NWELL_OVER_TAP))
-    return tap_ring(cell, centre, "n", net)
+    return tap_ring(cell, centre, "n", net, bars=bars)
 
 
 def rename_rings(cell, first, names):
     """Give the rings cell.rings[first:] (a block drawn into cell) their nets in the cell's terms."""
-    cell.rings[first:] = [Ring(ring.centre, names.get(ring.net, ring.net), ring.body)
+    cell.rings[first:] = [Ring(ring.centre, names.get(ring.net, ring.net), ring.body, ring.bars)
                           for ring in cell.rings[first:]]
 
 
@@ -248,7 +259,7 @@ def read_declarations(rings):
     for number, entry in enumerate(rings, 1):
         if not isinstance(entry, dict):
             raise ValueError(f"ring {number} is not an object: {entry!r}")
-        unknown = sorted(set(entry) - {"net", "centre", "body"})
+        unknown = sorted(set(entry) - {"net", "centre", "body", "bars"})
         if unknown:
             raise ValueError(f"ring {number} has unknown keys {', '.join(unknown)}")
         net = entry.get("net")
@@ -267,7 +278,10 @@ def read_declarations(rings):
                 raise ValueError(f"ring {number} on {net} has a body tie that is not "
                                  f"{{device, strip, at: [x, y]}}: {body!r}")
             body = (body["device"], body["strip"], tuple(body["at"]))
-        declared.append({"net": net, "centre": tuple(centre), "body": body})
+        bars = entry.get("bars", [])
+        if not isinstance(bars, list) or not all(_number(y) and centre[1] < y < centre[3] for y in bars):
+            raise ValueError(f"ring {number} on {net} has tap bars that are not heights inside it: {bars!r}")
+        declared.append({"net": net, "centre": tuple(centre), "body": body, "bars": tuple(bars)})
     return declared
 
 
@@ -408,6 +422,9 @@ def check_ties(layout, cell, closed, declared):
                             f"is not a closed ring")
             continue
         box = box_text(found[0].bbox().to_dtype(dbu))
+        if found[0].holes() != 1 + len(ring["bars"]):
+            problems.append(f"{name}: ring at {box} for {net} encloses {found[0].holes()} openings, expected "
+                            f"{1 + len(ring['bars'])}: a side or a tap bar is cut")
         ring_net = extractor.probe_net(metal["m1"], probes[0])
         labels = _labels_on(extractor, ring_net, texts)
         others = ", ".join(sorted(labels - {net}))

@@ -1,11 +1,10 @@
-"""Ratioed current mirror of unit devices on a common centroid, with dummies and cascodes, and its check."""
+"""Ratioed current mirror of unit devices in a two-dimensional common-centroid array, and its check."""
 
 import re
 from dataclasses import dataclass, field
 
 from liroot.layout import guard
-from liroot.layout.magic import (DEVICES, PITCH_EXTRA_NM, STRIP_NM, LayoutError, Rect, Sample, check_device,
-                                 nm, subckt)
+from liroot.layout.magic import DEVICES, PITCH_EXTRA_NM, STRIP_NM, LayoutError, Rect, Sample, check_device, nm, subckt
 from liroot.layout.units import UnitError, centroid, read_units, rows as unit_rows
 
 DUMMY = "DUMMY"
@@ -17,40 +16,40 @@ BODY_RING = {"nfet_g5v0d10v5": guard.substrate_ring, "pfet_g5v0d10v5": guard.nwe
 KIT_NAME = "sky130_fd_pr__{kind}"
 
 # drawing, in nm
-UNIT_GAP = 1200
-BAR = 300           # metal 1 gate bars
-BAR_Y = 350         # first bar's centre above the ring's inner edge, local
-BAR_TO_ROW = 650    # bar centre to the row's outline
-STUB_MAX = 1000     # width of the stub from a gate contact down to its bar
-TRACK = 400         # metal 3 tracks
-TRACK_PITCH = 800
-ROW_TO_TRACK = 700  # row outline to the first track's centre
-TRACK_TO_BAR = 700  # last track of a row to the next bar
-RISER = 300         # metal 2 from a strip to a track
-SPINE = 300
-SPINE_PITCH = 700
-ARRAY_TO_SPINE = 1000
-SPINE_TO_RING = 1000
+# Generator outlines may abut for the pfet; the nfet's diffusion needs 0.3 um (diff/tap.15a), and
+# rows need 0.3 um between the gate contacts of one and the next (poly.2).
+UNIT_GAP = {"nfet_g5v0d10v5": 300, "pfet_g5v0d10v5": 0}
+ROW_GAP = 300
+# A tap bar across the ring between the array and the cascode row keeps every device within the
+# latch-up distance of a tap (LU.2 and LU.3, 15 um).
+CASCODE_GAP = 2 * guard.RING_GAP
+TRACK = 300          # metal 2 tracks over the rows
+TRACK_PITCH = 700
+VERTICAL = 400       # metal 3 verticals over the array
+VERTICAL_PITCH = 1000
+# The gap after the left dummies is wider, to hold the via that joins each row's gate bar to IN
+# clear of the strips on both sides.
+BAR_VIA_GAP = {"nfet_g5v0d10v5": 600, "pfet_g5v0d10v5": 300}
+VB_TO_ARRAY = 600     # VB pad left of the array
+RING_CLEAR = 800      # ring centre line beyond the VB pad
 VIA1 = 260
 VIA2 = 280
 VIA1_SURROUND = 30
-VIA_END = 50        # metal beyond a via at the end of a riser, for the directional surround
-PIN_LENGTH = 1000
-PIN_CLEAR = 700     # pin stubs start this far beyond the ring's centre line, past an n-well's edge
-RAIL_PIN_X = 1500   # rail stub from the ring's left end
-RAIL_DROP = 600     # via2 of a rail track, off the via1 on the ring
+VIA_END = 50          # metal beyond a via at the end of a wire, for the directional surround
 
 TOLERANCE = 0.05    # um, centroid of an output from its reference's
 
 
 @dataclass
 class Mirror:
-    """What a block needs: outline, pins (net: (layer, Rect)) and the ring's centre line, all in nm."""
+    """What a block needs, in nm: outline, pins (net: (layer, Rect)), the ring's centre line (drawn by the
+    caller when ring is False), the rows of unit names, the check's expectation and the tap bars' heights."""
     outline: Rect
     pins: dict
     ring: Rect
     rows: list
     expected: dict = field(default_factory=dict)
+    taps: list = field(default_factory=list)
 
 
 # parameters
@@ -75,6 +74,24 @@ def cascoded_devices(units, cascode):
     if len(set(chosen)) != len(chosen):
         raise LayoutError(f"cascode list {chosen} names a device twice")
     return [name for name in units if name in chosen]
+
+
+def cascode_widths(units, cascoded, cascode_size, fingers):
+    """Fingers and finger width (nm) of the one cascode of each cascoded device, which carries all its units."""
+    fingers = dict(fingers or {})
+    for name in fingers:
+        if name not in cascoded:
+            raise LayoutError(f"cascode fingers given for {name!r}, which has no cascode")
+    result = {}
+    cw = nm(float(cascode_size[0]))
+    for name in cascoded:
+        count = _whole(fingers.get(name, units[name]), f"cascode fingers of {name}", 1)
+        total = cw * units[name]
+        if total % count or (total // count) % 5:
+            raise LayoutError(f"{units[name]} cascode units of {cascode_size[0]} um do not split into {count} "
+                              f"fingers on the 5 nm grid")
+        result[name] = (count, total // count)
+    return result
 
 
 def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None):
@@ -145,10 +162,15 @@ def arrange(units, rows, columns):
     return grid
 
 
-def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode_size=None):
-    """Schematic lines of the real devices; nets maps IN, VB, RAIL and each output to a net name."""
+def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode_size=None, cascode_fingers=None):
+    """Schematic lines of the real devices; nets maps IN, VB, RAIL and each output to a net name.
+
+    A cascoded device's units share one drain node, NAME_D, and its cascode is written as one
+    instance a finger.
+    """
     cw, cl = cascode_size or (w, l)
     cascoded = cascoded_devices(units, cascode)
+    widths = cascode_widths(units, cascoded, (cw, cl), cascode_fingers)
     names = {"IN": "IN", "VB": "VB", "RAIL": RAIL.get(kind, "RAIL")}
     names.update({name: name for name in units if name != reference})
     names.update(nets or {})
@@ -157,15 +179,19 @@ def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode
     lines = []
     for name, count in units.items():
         drain = names["IN"] if name == reference else names[name]
+        inner = f"{name}_D" if name in cascoded else drain
         for index in range(count):
-            unit = f"{name}_{index}"
-            if name in cascoded:
-                middle = f"{unit}_D"
-                lines.append(f"X{unit} {middle} {names['IN']} {rail} {rail} {model} w={w} l={l}")
-                lines.append(f"X{CASCODE_PREFIX}{unit} {drain} {names['VB']} {middle} {rail} {model} w={cw} l={cl}")
-            else:
-                lines.append(f"X{unit} {drain} {names['IN']} {rail} {rail} {model} w={w} l={l}")
+            lines.append(f"X{name}_{index} {inner} {names['IN']} {rail} {rail} {model} w={w} l={l}")
+        if name in cascoded:
+            fingers, width = widths[name]
+            for index in range(fingers):
+                lines.append(f"X{CASCODE_PREFIX}{name}_{index} {drain} {names['VB']} {inner} {rail} {model} "
+                             f"w={_number(width / 1000)} l={cl}")
     return lines
+
+
+def _number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 # drawing
@@ -193,8 +219,97 @@ def _horizontal(cell, layer, width, y, x0, x1):
     cell.box(layer, Rect(min(x0, x1), y - width // 2, max(x0, x1), y + width // 2))
 
 
-def _middle(strip):
-    return strip.x0 + STRIP_NM // 2, strip.y0 + (strip.height // 10) * 5
+def _centre_x(strip):
+    return strip.x0 + STRIP_NM // 2
+
+
+def _snap(value):
+    return (value // 10) * 10
+
+
+@dataclass
+class Plan:
+    """Where every device of a mirror goes, in nm, before anything is drawn."""
+    kind: str
+    reference: str
+    outputs: list
+    cascoded: list
+    dummy: str
+    grid: list          # device names of every array row, dummies included, bottom row first
+    units: dict         # (row, column): (x, y) of the unit's lower left corner
+    unit_size: tuple    # (w, l) in um
+    cascodes: dict      # device: (x, y, fingers, finger width in um, l in um)
+    in_x: int           # the IN vertical, in the gap after the left dummies
+    vb_x: int
+    rail_x: int
+    ring: Rect
+    outline: Rect
+    taps: list          # y of the tap bars across the ring
+
+
+def place(x, y, kind, w, l, units, reference, dummies, rows, cascoded, cascode_size, widths, dummy, margin):
+    """A plan with the outline's lower left corner at (x, y) um; the array's first dummy starts at 0 locally."""
+    spec = DEVICES[kind]
+    gap = UNIT_GAP[kind]
+    w_nm, l_nm = nm(w), nm(l)
+    unit_width = l_nm + PITCH_EXTRA_NM + spec.width_extra_nm
+    unit_height = w_nm + spec.height_extra_nm
+    columns = sum(units.values()) // rows
+    grid = arrange(units, rows, columns)
+    names = [[dummy] * dummies + row + [dummy] * dummies for row in grid]
+
+    slots = {}
+    extra = max(BAR_VIA_GAP[kind] - gap, 0)
+    for r, row in enumerate(names):
+        for c, _ in enumerate(row):
+            slots[(r, c)] = (c * (unit_width + gap) + (extra if c >= dummies else 0), r * (unit_height + ROW_GAP))
+    right = len(names[0]) * (unit_width + gap) - gap + extra
+    in_x = _snap(dummies * (unit_width + gap) - gap + (gap + extra) // 2)
+    top = rows * (unit_height + ROW_GAP) - ROW_GAP
+
+    # one cascode for each cascoded device, side by side in a row over the array
+    cascodes = {}
+    cl_nm = nm(cascode_size[1]) if cascoded else 0
+    cx = 0
+    cascode_top = top
+    for name in cascoded:
+        fingers, width = widths[name]
+        cascodes[name] = (cx, top + CASCODE_GAP, fingers, width / 1000, cascode_size[1])
+        cx += fingers * (cl_nm + PITCH_EXTRA_NM) + spec.width_extra_nm + gap
+        cascode_top = max(cascode_top, top + CASCODE_GAP + width + spec.height_extra_nm)
+    taps = [top + CASCODE_GAP // 2] if cascoded else []
+    right = max(right, cx - gap)
+
+    vb_x = -VB_TO_ARRAY
+    rail_x = right + guard.RING_GAP
+    left = (vb_x - RING_CLEAR) if cascoded else -guard.RING_GAP
+    ring_local = Rect(left, -guard.RING_GAP, rail_x, cascode_top + guard.RING_GAP)
+    outline_local = ring_local.grow(margin)
+    dx, dy = nm(x) - outline_local.x0, nm(y) - outline_local.y0
+
+    def shifted(rect):
+        return Rect(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
+
+    return Plan(kind, reference, [name for name in units if name != reference], cascoded, dummy, names,
+                {key: (ux + dx, uy + dy) for key, (ux, uy) in slots.items()}, (w, l),
+                {name: (cx + dx, cy + dy, f, fw, fl) for name, (cx, cy, f, fw, fl) in cascodes.items()},
+                in_x + dx, vb_x + dx, rail_x + dx, shifted(ring_local), shifted(outline_local),
+                [tap + dy for tap in taps])
+
+
+def _track_key(plan, name):
+    """The net that a device's unit drains are wired to in the array."""
+    if name in plan.cascoded:
+        return f"{name}_D"
+    return "IN" if name == plan.reference else name
+
+
+def _stack(cell, x, y):
+    """Via 1 and via 2 on one spot, with metal 2 around both for their surround."""
+    _via1(cell, x, y)
+    _via2(cell, x, y)
+    cell.box("m2", Rect(x - VIA2 // 2 - VIA_END, y - VIA2 // 2 - VIA_END, x + VIA2 // 2 + VIA_END,
+                        y + VIA2 // 2 + VIA_END))
 
 
 def _tie_dummy(cell, device):
@@ -206,214 +321,172 @@ def _tie_dummy(cell, device):
     cell.box("m1", Rect(drain.x0, gate.y0, drain.x1, drain.y0 + 10))
 
 
-def _gate_stub(cell, device, bar_y):
-    gate = device.gate(0, "bottom")
-    width = min(gate.width, STUB_MAX)
-    x0 = gate.x0 + ((gate.width - width) // 10) * 5
-    cell.box("m1", Rect(x0, bar_y, x0 + width, gate.y1))
+def _place_devices(cell, plan):
+    w, l = plan.unit_size
+    devices = {}
+    counters = {}
+    for r, row in enumerate(plan.grid):
+        placed = []
+        for c, name in enumerate(row):
+            index = counters.get(name, 0)
+            counters[name] = index + 1
+            ux, uy = plan.units[(r, c)]
+            placed.append((name, cell.device(f"{name}_{index}", plan.kind, ux / 1000, uy / 1000, w, l)))
+        devices[r] = placed
+    cascodes = {name: cell.device(f"{CASCODE_PREFIX}{name}", plan.kind, cx / 1000, cy / 1000, fw, fl, f)
+                for name, (cx, cy, f, fw, fl) in plan.cascodes.items()}
+    return devices, cascodes
 
 
-def _riser(cell, strip, track_y):
-    """Metal 2 from the middle of a strip to a track above or below, with both vias."""
-    x, y = _middle(strip)
-    _via1(cell, x, y)
-    _via2(cell, x, track_y)
-    if track_y > y:
-        _vertical(cell, "m2", RISER, x, y - VIA1 // 2 - VIA_END, track_y + VIA2 // 2 + VIA_END)
-    else:
-        _vertical(cell, "m2", RISER, x, y + VIA1 // 2 + VIA_END, track_y - VIA2 // 2 - VIA_END)
+def wire(cell, plan, draw_ring):
+    """Place the devices of plan and wire them; return the pins (net: (layer, Rect))."""
+    dummy = plan.dummy
+    devices, cascodes = _place_devices(cell, plan)
+    keys = [_track_key(plan, name) for name in [plan.reference] + plan.outputs] + ["RAIL"]
+    first_strip = min(device.sd(0).x0 for row in devices.values() for _, device in row)
+    last_strip = max(device.sd(1).x1 for row in devices.values() for _, device in row)
 
+    # metal 3 verticals: internal nets and output pins over the cascodes, other outputs over the left dummies
+    vertical_x = {}
+    cascode_levels = {}
+    for name, device in cascodes.items():
+        strips = [device.sd(i) for i in range(device.nf + 1)]
+        middle = _snap(strips[0].y0 + device.w // 2)
+        # The reference's drains reach IN over the other cascodes, so they take a level of their own.
+        high = middle + TRACK_PITCH // 2 + (TRACK_PITCH if name == plan.reference else 0)
+        cascode_levels[name] = (middle - TRACK_PITCH // 2, high)
+        vertical_x[_track_key(plan, name)] = _centre_x(strips[0])
+        if name != plan.reference:
+            vertical_x[name] = _centre_x(strips[1::2][-1])
+    free = first_strip + VERTICAL_PITCH // 2
+    for name in plan.outputs:
+        if name not in plan.cascoded:
+            vertical_x[name] = free
+            free += VERTICAL_PITCH
+    vertical_x["IN"] = plan.in_x
+    crowded = sorted(vertical_x.values())
+    if any(b - a < VERTICAL_PITCH for a, b in zip(crowded, crowded[1:])):
+        raise LayoutError(f"metal 3 verticals at {crowded} nm are closer than {VERTICAL_PITCH} nm; "
+                          f"change the cascode fingers")
 
-def _link(cell, lower, upper):
-    """Metal 2 from the middle of one strip up to the middle of another."""
-    x, y0 = _middle(lower)
-    _, y1 = _middle(upper)
-    _via1(cell, x, y0)
-    _via1(cell, x, y1)
-    _vertical(cell, "m2", RISER, x, y0 - VIA1 // 2 - VIA_END, y1 + VIA1 // 2 + VIA_END)
+    # rows: tracks, every strip on its track, dummies tied, and the gate bar to IN
+    levels = {key: [] for key in keys + ["IN"]}
+    bars = []
+    for row in devices.values():
+        sample = row[0][1]
+        strip = sample.sd(0)
+        middle = _snap((strip.y0 + strip.y1) // 2)
+        first = middle - (len(keys) - 1) * TRACK_PITCH // 2
+        level = {key: first + k * TRACK_PITCH for k, key in enumerate(keys)}
+        for key, track_y in level.items():
+            x0 = min(first_strip, vertical_x.get(key, first_strip)) - VIA2 // 2 - VIA_END
+            x1 = max(last_strip, vertical_x.get(key, last_strip)) + VIA2 // 2 + VIA_END
+            if key == "RAIL":
+                x1 = plan.rail_x + VIA2 // 2 + VIA_END
+            _horizontal(cell, "m2", TRACK, track_y, x0, x1)
+            levels[key].append(track_y)
+        for name, device in row:
+            source, drain = device.sd(0), device.sd(1)
+            _via1(cell, _centre_x(source), level["RAIL"])
+            _via1(cell, _centre_x(drain), level["RAIL" if name == dummy else _track_key(plan, name)])
+            if name == dummy:
+                _tie_dummy(cell, device)
+        real = [device for name, device in row if name != dummy]
+        gate = real[0].gate(0, "bottom")
+        cell.box("m1", Rect(plan.in_x - VIA1 // 2, gate.y0, real[-1].gate(0, "bottom").x1, gate.y1))
+        bar_y = (gate.y0 + gate.y1) // 2
+        _stack(cell, plan.in_x, bar_y)
+        bars.append(bar_y)
+
+    # cascode row: gate bar on VB, sources and drains on their segments
+    pins = {}
+    if cascodes:
+        ordered = list(cascodes.values())
+        gate = ordered[0].gate(0, "bottom")
+        last_gate = ordered[-1].gate(ordered[-1].nf - 1, "bottom")
+        cell.box("m1", Rect(plan.vb_x - VIA1 // 2, gate.y0, last_gate.x1, gate.y1))
+        vb_y = (gate.y0 + gate.y1) // 2
+        _stack(cell, plan.vb_x, vb_y)
+        pins["VB"] = ("m3", Rect(plan.vb_x - VERTICAL // 2, vb_y - 500, plan.vb_x + VERTICAL // 2, vb_y + 500))
+        cell.box("m3", pins["VB"][1])
+        for name, device in cascodes.items():
+            low, high = cascode_levels[name]
+            strips = [device.sd(i) for i in range(device.nf + 1)]
+            sources, drains = strips[0::2], strips[1::2]
+            for strip in sources:
+                _via1(cell, _centre_x(strip), low)
+            for strip in drains:
+                _via1(cell, _centre_x(strip), high)
+            _horizontal(cell, "m2", TRACK, low, _centre_x(sources[0]) - VIA2 // 2 - VIA_END,
+                        _centre_x(sources[-1]) + VIA2 // 2 + VIA_END)
+            drain_x = [_centre_x(strip) for strip in drains]
+            if name == plan.reference:
+                drain_x.append(plan.in_x)
+            _horizontal(cell, "m2", TRACK, high, min(drain_x) - VIA2 // 2 - VIA_END, max(drain_x) + VIA2 // 2 + VIA_END)
+            levels[_track_key(plan, name)].append(low)
+            if name == plan.reference:
+                levels["IN"].append(high)
+            if name != plan.reference:
+                x_pin = vertical_x[name]
+                _via2(cell, x_pin, high)
+                pins[name] = ("m3", Rect(x_pin - VERTICAL // 2, drains[0].y0, x_pin + VERTICAL // 2, drains[0].y1))
+                cell.box("m3", pins[name][1])
+
+    # verticals joining each net's levels
+    for key, x_vertical in vertical_x.items():
+        if key in plan.outputs and key in plan.cascoded:
+            continue
+        for level_y in levels[key]:
+            _via2(cell, x_vertical, level_y)
+        found = levels[key] + (bars if key == "IN" else [])
+        rect = Rect(x_vertical - VERTICAL // 2, min(found) - VIA2 // 2 - VIA_END,
+                    x_vertical + VERTICAL // 2, max(found) + VIA2 // 2 + VIA_END)
+        cell.box("m3", rect)
+        if key in plan.outputs or key == "IN":
+            pins[key] = ("m3", rect)
+
+    # rail: every rail track to the rail vertical, and to the ring when the mirror has its own
+    for level_y in levels["RAIL"]:
+        _via2(cell, plan.rail_x, level_y)
+        if draw_ring:
+            _via1(cell, plan.rail_x, level_y)
+    rail = Rect(plan.rail_x - VERTICAL // 2, min(levels["RAIL"]) - VIA2 // 2 - VIA_END,
+                plan.rail_x + VERTICAL // 2, max(levels["RAIL"]) + VIA2 // 2 + VIA_END)
+    cell.box("m3", rail)
+    pins["RAIL"] = ("m3", rail)
+    return pins
 
 
 def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None,
-         dummy=DUMMY):
-    """Draw the mirror in its own body ring with the outline's lower left corner at (x, y) um.
+         cascode_fingers=None, dummy=DUMMY, ring=True):
+    """Draw the mirror with its outline's lower left corner at (x, y) um.
 
-    units maps each device, the reference among them, to its unit count. cascode is True or names the
-    devices that get a cascode unit over each of their units, gate on VB. Pins are metal 2 stubs
-    above the ring, keyed IN (the reference's diode node and the common gate), each output's name,
-    VB and RAIL (the sources, the dummies and the ring: VSS for nfet, VDD for pfet). cascode_size
-    gives the cascode units their own (w, l); each sits with its source strip over its unit's drain.
-    dummy names this mirror's dummies, so that several mirrors can share a cell; their checks then
-    look at their own devices only.
+    units maps each device, the reference among them, to its unit count; the units fill rows of a
+    common-centroid array with dummies at both ends of every row. Each device that cascode names
+    (True: all) gets one multi-finger cascode in a row over the array, gate on VB, with
+    cascode_fingers[device] fingers (default: one a unit) of cascode_size per unit. Dummies have
+    their source and drain on the rail and their gate on the array's gate bar. Pins are metal 3
+    over the block: IN, each output, VB and RAIL (VSS for nfet, VDD for pfet). With ring False
+    the caller draws one ring around this and other blocks, outside the returned ring line.
     """
     if dummy != DUMMY and (not NAME.match(dummy) or dummy in units):
         raise LayoutError(f"bad dummy name {dummy!r}")
-    cascoded, row_count, columns = check_parameters(kind, w, l, units, reference, dummies, rows, cascode,
-                                                    cascode_size)
-    cw, cl = cascode_size or (w, l)
-    x_origin, y_origin = nm(x), nm(y)
-    w_nm, l_nm = nm(w), nm(l)
-    spec = DEVICES[kind]
-    grid = arrange(units, row_count, columns)
-    outputs = [name for name in units if name != reference]
-    track_of = {name: ("IN" if name == reference else name) for name in units}
-    spines = (["VB"] if cascoded else []) + ["IN"] + outputs
-
-    # geometry of one unit, and the local plan with the first dummy's outline at x = 0
-    cw_nm, cl_nm = nm(cw), nm(cl)
-    unit_width = max(l_nm, cl_nm) + PITCH_EXTRA_NM + spec.width_extra_nm
-    unit_height = w_nm + spec.height_extra_nm
-    cascode_height = cw_nm + spec.height_extra_nm
-    unit_pitch = unit_width + UNIT_GAP
-    # right edges line up, so each cascode's source strip is over its unit's drain strip
-    shift_of = {False: max(0, cl_nm - l_nm), True: max(0, l_nm - cl_nm)}
-    slots = columns + 2 * dummies
-    array_right = slots * unit_pitch - UNIT_GAP
-    spine_x = {net: array_right + ARRAY_TO_SPINE + k * SPINE_PITCH for k, net in enumerate(spines)}
-
-    bands = []
-    top = 0
-    for _ in range(row_count):
-        band = {"bar": top + BAR_Y}
-        band["row"] = band["bar"] + BAR_TO_ROW
-        band["rail"] = band["row"] + unit_height + ROW_TO_TRACK
-        if cascoded:
-            band["vb"] = band["rail"] + TRACK_TO_BAR
-            band["cascode"] = band["vb"] + BAR_TO_ROW
-            first = band["cascode"] + cascode_height + ROW_TO_TRACK
-        else:
-            first = band["rail"] + TRACK_PITCH
-        nets = ["IN"] + outputs
-        band["tracks"] = {net: first + k * TRACK_PITCH for k, net in enumerate(nets)}
-        top = first + (len(nets) - 1) * TRACK_PITCH + TRACK_TO_BAR
-        bands.append(band)
-
-    ring_local = Rect(-guard.RING_GAP, BAR_Y - BAR // 2 - guard.RING_GAP,
-                      spine_x[spines[-1]] + SPINE_TO_RING, top - TRACK_TO_BAR + TRACK // 2 + guard.RING_GAP)
+    cascoded, row_count, _ = check_parameters(kind, w, l, units, reference, dummies, rows, cascode, cascode_size)
+    cascode_size = cascode_size or (w, l)
+    widths = cascode_widths(units, cascoded, cascode_size, cascode_fingers)
     margin = guard.NWELL_OVER_TAP if kind == "pfet_g5v0d10v5" else guard.TAP_HALF
-    outline_local = Rect(ring_local.x0 - margin, ring_local.y0 - margin, ring_local.x1 + margin,
-                         ring_local.y1 + PIN_CLEAR + PIN_LENGTH)
-    dx, dy = x_origin - outline_local.x0, y_origin - outline_local.y0
+    plan = place(x, y, kind, w, l, units, reference, dummies, row_count, cascoded, cascode_size, widths, dummy,
+                 margin)
+    pins = wire(cell, plan, ring)
+    placed_rows = [list(row) for row in plan.grid]
+    if ring:
+        BODY_RING[kind](cell, plan.ring, RAIL[kind], bars=plan.taps)
 
-    def shift(rect):
-        return Rect(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
-
-    ring = shift(ring_local)
-    spine_x = {net: value + dx for net, value in spine_x.items()}
-    for band in bands:
-        for key in ("bar", "row", "rail", "vb", "cascode"):
-            if key in band:
-                band[key] += dy
-        band["tracks"] = {net: value + dy for net, value in band["tracks"].items()}
-
-    # units
-    counters = {}
-    placed_rows = []
-
-    def place(device_name, column, row_y, upper=False):
-        index = counters.get(device_name, 0)
-        counters[device_name] = index + 1
-        ux = dx + column * unit_pitch + shift_of[upper]
-        size = (cw, cl) if upper else (w, l)
-        return cell.device(f"{device_name}_{index}", kind, ux / 1000, row_y / 1000, *size)
-
-    for r, band in enumerate(bands):
-        names = [dummy] * dummies + grid[r] + [dummy] * dummies
-        mirror_row = [(name, place(name, c, band["row"])) for c, name in enumerate(names)]
-        placed_rows.append([name for name, _ in mirror_row])
-        band["mirror"] = mirror_row
-        if cascoded:
-            upper = [(CASCODE_PREFIX + name if name in cascoded else dummy) for name in names]
-            cascode_row = [(name, place(name, c, band["cascode"], True)) for c, name in enumerate(upper)]
-            placed_rows.append([name for name, _ in cascode_row])
-            band["upper"] = cascode_row
-
-    # body ring and the rail pin on it
-    BODY_RING[kind](cell, ring, RAIL[kind])
-    rail_x = ring.x0 + RAIL_PIN_X
-    _via1(cell, rail_x, ring.y1)
-    pin_y0, pin_y1 = ring.y1 + PIN_CLEAR, ring.y1 + PIN_CLEAR + PIN_LENGTH
-    _vertical(cell, "m2", SPINE, rail_x, ring.y1 - VIA1 // 2 - VIA_END, pin_y1)
-    pins = {"RAIL": ("m2", Rect(rail_x - SPINE // 2, pin_y0, rail_x + SPINE // 2, pin_y1))}
-
-    lowest = {}
-    for band in bands:
-        rows_here = [band["mirror"]] + ([band["upper"]] if cascoded else [])
-        row_bars = [band["bar"]] + ([band["vb"]] if cascoded else [])
-        row_nets = ["IN"] + (["VB"] if cascoded else [])
-
-        for row, bar_y, net in zip(rows_here, row_bars, row_nets):
-            # dummies: tied in themselves, then along the row ends to the ring
-            for name, device in row:
-                if name == dummy:
-                    _tie_dummy(cell, device)
-            left = [device for name, device in row[:dummies]]
-            right = [device for name, device in row[-dummies:]]
-            mid = _middle(left[0].sd(0))[1]
-            _horizontal(cell, "m1", BAR, mid, ring.x0, left[0].sd(0).x1)
-            for a, b in zip(left, left[1:]):
-                _horizontal(cell, "m1", BAR, mid, a.sd(1).x0, b.sd(0).x1)
-            for a, b in zip(right, right[1:]):
-                _horizontal(cell, "m1", BAR, mid, a.sd(1).x0, b.sd(0).x1)
-            _horizontal(cell, "m1", BAR, mid, right[-1].sd(1).x0, ring.x1)
-
-            # gate bar with a stub to every real unit's gate, and its spine
-            real = [device for name, device in row if name != dummy]
-            for device in real:
-                _gate_stub(cell, device, bar_y)
-            _horizontal(cell, "m1", BAR, bar_y, real[0].gate(0).x0, spine_x[net] + VIA1 // 2 + VIA_END)
-            _via1(cell, spine_x[net], bar_y)
-            lowest[net] = min(lowest.get(net, bar_y), bar_y)
-
-        # rail track from the ring's left side along the row, with the sources and inner dummies on it
-        rail_y = band["rail"]
-        last_source = max(device.sd(0).x1 for name, device in band["mirror"] if name != dummy)
-        drop_x = ring.x0 + RAIL_DROP
-        _via1(cell, ring.x0, rail_y)
-        _horizontal(cell, "m2", RISER, rail_y, ring.x0 - VIA1 // 2 - VIA_END, drop_x + VIA2 // 2 + VIA_END)
-        _via2(cell, drop_x, rail_y)
-        _horizontal(cell, "m3", TRACK, rail_y, drop_x - VIA2 // 2 - 60, last_source + VIA2)
-        for name, device in band["mirror"]:
-            if name != dummy:
-                _riser(cell, device.sd(0), rail_y)
-
-        # drains, through their cascodes where there are any, to the tracks
-        tracks = band["tracks"]
-        for column, (name, device) in enumerate(band["mirror"]):
-            if name == dummy:
-                continue
-            net = track_of[name]
-            if name in cascoded:
-                cascode_unit = band["upper"][column][1]
-                _link(cell, device.sd(1), cascode_unit.sd(1))
-                _riser(cell, cascode_unit.sd(0), tracks[net])
-            else:
-                _riser(cell, device.sd(1), tracks[net])
-        if cascoded:
-            for name, device in band["upper"][dummies:-dummies]:
-                if name == dummy:
-                    _riser(cell, device.sd(0), rail_y)
-        first_real = min(device.sd(0).x0 for name, device in band["mirror"] if name != dummy)
-        for net, track_y in tracks.items():
-            _horizontal(cell, "m3", TRACK, track_y, first_real - VIA2, spine_x[net] + VIA2 // 2 + 60)
-            _via2(cell, spine_x[net], track_y)
-            lowest[net] = min(lowest.get(net, track_y), track_y)
-
-    # spines up across the ring to the pin stubs
-    for net in spines:
-        x_spine = spine_x[net]
-        _vertical(cell, "m2", SPINE, x_spine, lowest[net] - VIA2 // 2 - VIA_END, pin_y1)
-        pins[net] = ("m2", Rect(x_spine - SPINE // 2, pin_y0, x_spine + SPINE // 2, pin_y1))
-
-    groups = [[reference] + outputs]
-    cascode_group = [CASCODE_PREFIX + name for name in units if name in cascoded]
-    if len(cascode_group) > 1:
-        groups.append(cascode_group)
     counts = dict(units)
-    counts.update({CASCODE_PREFIX + name: units[name] for name in cascoded})
     counts[dummy] = sum(row.count(dummy) for row in placed_rows)
-    expected = {"units": counts, "reference": reference, "groups": groups, "rows": placed_rows,
-                "tolerance": TOLERANCE, "dummy": dummy, "own_only": dummy != DUMMY}
-    return Mirror(shift(outline_local), pins, ring, placed_rows, expected)
+    expected = {"units": counts, "reference": reference, "groups": [[reference] + plan.outputs],
+                "rows": placed_rows, "tolerance": TOLERANCE, "dummy": dummy, "own_only": dummy != DUMMY}
+    return Mirror(plan.outline, pins, plan.ring, placed_rows, expected, plan.taps)
 
 
 # layout check
@@ -507,7 +580,9 @@ def check_layout(gds_path, cell_name, expected):
 
 SAMPLE_W = 3
 SAMPLE_L = 4
-SAMPLE_UNITS = {"REF": 1, "OUT": 4}
+SAMPLE_UNITS = {"REF": 2, "OUT": 8}
+SAMPLE_ROWS = 2
+SAMPLE_FINGERS = {"REF": 2, "OUT": 4}
 OUTER_GAP = guard.NWELL_OVER_TAP + 1500
 
 
@@ -518,7 +593,7 @@ def _label_ports(cell, mirror, names):
 
 
 def sample_n14(cell):
-    mirror = draw(cell, 0, 0, "nfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS)
+    mirror = draw(cell, 0, 0, "nfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, rows=SAMPLE_ROWS)
     _label_ports(cell, mirror, {"IN": "IN", "OUT": "OUT", "RAIL": "VSS"})
     lines = netlist("nfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS)
     return Sample(subckt(cell.name, ["IN", "OUT", "VSS"], lines, "liroot/layout/mirror.py"),
@@ -526,11 +601,13 @@ def sample_n14(cell):
 
 
 def sample_p14c(cell):
-    mirror = draw(cell, 0, 0, "pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, cascode=True)
+    mirror = draw(cell, 0, 0, "pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, rows=SAMPLE_ROWS, cascode=True,
+                  cascode_fingers=SAMPLE_FINGERS)
     _label_ports(cell, mirror, {"IN": "IN", "OUT": "OUT", "VB": "VB", "RAIL": "VDD"})
     outer = guard.substrate_ring(cell, mirror.ring.grow(OUTER_GAP), "VSS")
     cell.label("VSS", "m1", Rect(outer.x0 - guard.M1_HALF, outer.y0 + 400, outer.x0 + guard.M1_HALF, outer.y0 + 1400))
-    lines = netlist("pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, cascode=True)
+    lines = netlist("pfet_g5v0d10v5", SAMPLE_W, SAMPLE_L, SAMPLE_UNITS, cascode=True,
+                    cascode_fingers=SAMPLE_FINGERS)
     return Sample(subckt(cell.name, ["IN", "OUT", "VB", "VDD", "VSS"], lines, "liroot/layout/mirror.py"),
                   checks={"mirror": mirror.expected})
 
