@@ -215,6 +215,11 @@ SINK_UNITS = {"MNQ": 2, "MNS": 8, "MNP": 2}
 SOURCE_UNITS = {"MPQ": 2, "MPS": 8, "MP5": 2}
 CORE_PORTS = ["IIN", "IQ", "IOUT", "VCM", "VCN", "VCP", "VDD", "VSS"]
 
+# The bias block hands the follower's OTA one gate voltage, VBP, of a pfet diode of this unit at
+# this current; the OTA's current sources are whole numbers of the same unit.
+OTA_BIAS_UNIT = (2, 8)
+OTA_BIAS_CURRENT = 2.5e-6
+
 # A pfet cascode with more than 3 V across it draws body current at ff and 5.5 V (19 % at L = 2 um,
 # characterisation/pfet_cascode_body.sp), so it must be at least 4 um long.
 VDD_MAX = 5.5
