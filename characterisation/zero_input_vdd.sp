@@ -23,13 +23,14 @@
 .param vdd=5.0
 
 * the sqcore bench's biases, with no input current
-Xdut IIN IQ IOUT VCM VCN VCP VDD VSS sqrt_core
+Xdut IIN IQ IOUT VCM VCN VCP VDD VSS ISENSE sqrt_core
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vcm VCM 0 {vdd-3.0}
 Vcp VCP 0 {vdd-2.1}
 Vcn VCN 0 1.6
 Vout IOUT VSS 3.0
+Vsense ISENSE VSS 1.5
 Iq VDD IQ 5u
 Iin IIN VSS 0
 

@@ -51,7 +51,7 @@ the transistor corners. Every case holds. Each figure comes from
 
 The supply does not reach this bench, since the currents are ideal and IOUT
 is held at 3.0 V. The headroom of the real I4 source and sink at 4.5 V is
-left to the bias block, which is not built yet (``open:cell:bias``).
+checked with the bias block in place (section Bias block).
 
 Current path around the quadratic cell
 ======================================
@@ -102,3 +102,122 @@ signoff/sqrt_extractor.toml sqcore --corner CORNER --at temp=T --samples 0``.
      - 0.3268
      - 167.88
      - 10.223
+Bias block
+==========
+
+Benches ``biased_core`` and ``startup`` on the extracted bias block, with the
+schematics of ``sqrt_core`` and the quadratic cell (rows
+``biased_core_transfer_error``, at most 1.0 %, and ``biased_core_saturation``,
+at least 0 V). Each figure comes from ``signoff sim
+signoff/sqrt_extractor.toml BENCH --corner CORNER --at temp=T``. The block
+starts and its currents settle with the ramp in every case. The saturation
+row fails at 125 C, as described in the bias block's document, section Not
+met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - transfer_error_pct
+     - saturation_margin_v
+     - VCN
+     - I5 / IREF
+   * - ss_4v5
+     - -40 C
+     - 0.5853
+     - 0.161
+     - 1.769 V
+     - 0.1472
+   * - ss_5v5
+     - -40 C
+     - 0.6431
+     - 0.163
+     - 1.774 V
+     - 0.1476
+   * - tt
+     - -40 C
+     - 0.5857
+     - 0.146
+     - 1.723 V
+     - 0.1472
+   * - tt
+     - 125 C
+     - 0.2016
+     - -0.156
+     - 1.961 V
+     - 0.1515
+   * - ff_4v5
+     - 125 C
+     - 0.2535
+     - -0.159
+     - 1.905 V
+     - 0.1513
+   * - ff_5v5
+     - 125 C
+     - 0.2954
+     - -0.156
+     - 1.903 V
+     - 0.1525
+
+Extractor, whole
+================
+
+Bench ``dc`` on the extracted ``sqrt_extractor``, row ``ideal_trim_error``
+(at most 1.5 %). The extractor has R and the compensation capacitor, so the
+transistor corners are crossed with the passives as well: ss at 4.5 V with low
+R and C, and ff at 5.5 V with high R and C, run from a configuration that adds
+these two corners to the sign-off's and is not kept. Every case holds. Note
+that R stays at its 27 C value at -40 C and 125 C, since ngspice does not apply
+res_xhigh_po's tc1 and tc2 and the explicit scaling is not built yet
+(``open:miss:resistor_tempco``). Each figure comes from ``signoff sim
+signoff/sqrt_extractor.toml dc --corner CORNER --at temp=T --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - ideal_trim_error_pct
+     - untrimmed_error_pct
+     - iout_fs_ua
+   * - ss_4v5
+     - -40 C
+     - 0.279
+     - 16.5
+     - 13.20
+   * - ss_5v5
+     - -40 C
+     - 0.289
+     - 15.9
+     - 13.30
+   * - tt
+     - -40 C
+     - 0.393
+     - 9.6
+     - 14.33
+   * - tt
+     - 125 C
+     - 0.168
+     - 9.5
+     - 14.32
+   * - ff_4v5
+     - 125 C
+     - 0.280
+     - 6.7
+     - 15.71
+   * - ff_5v5
+     - 125 C
+     - 0.381
+     - 6.5
+     - 15.67
+   * - ss, 4.5 V, low R and C
+     - 27 C
+     - 0.365
+     - 7.2
+     - 15.62
+   * - ff, 5.5 V, high R and C
+     - 27 C
+     - 0.309
+     - 15.7
+     - 13.33

@@ -334,8 +334,9 @@ around the design, and two planted faults passed CI.
      - medium
      - The ``zero_input`` bench runs the extracted ``sqrt_core`` with its own
        MP5 at the five corners and in 40 samples: -0.89 to -0.06 uA at
-       i_in = 0 over the corners and -2.92 to +1.20 uA over the samples
-       (``signoff run signoff/sqrt_extractor.toml``, dense layout). The rule for the
+       i_in = 0 over the corners and -3.17 to +0.94 uA over the samples
+       (``signoff run signoff/sqrt_extractor.toml``, dense layout with the
+       sense unit). The rule for the
        modulator is in Modulator requirements, section Output at zero input.
      - The stretch rows ``zero_input_0``, ``zero_input_200n`` and their
        ``_mc`` rows, and ``tests/test_zero_input_bench.py``, which holds the
@@ -425,7 +426,7 @@ the extractor's area row. The plan was revised with a budget for every block
        multi-finger cascode for each output, nets over the arrays on metal 2
        to metal 4, the two pfet mirrors in one n-well and ring, and tap bars
        across tall rings for the latch-up rules. ``sqrt_core`` now takes
-       9,749 um2 against its budget of 14,000 um2, with every row of the
+       9,893 um2 against its budget of 14,000 um2, with every row of the
        block still met at the corners and in 40 samples.
      - The stretch row ``core_area`` and a goal of at most 14,000 um2 on
        ``sqrt_core.area_um2``, then the locked ``area`` row on the whole
@@ -443,3 +444,51 @@ the extractor's area row. The plan was revised with a budget for every block
        core's document (Current path around the quadratic cell, section
        Coupling).
      - ``core_transfer_error_mc``
+
+The extractor whole
+===================
+
+Three findings of the plan's second review (the architecture, sections Area,
+Signal path and Modulator) are now covered by rows on the extracted
+``sqrt_extractor``. Their failing cases are from the plan, not reproduced
+here, except where a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The library's drawing would not fit the extractor into its area.
+     - Drawn like the first ``sqrt_core``, the extractor came to 53,000 to
+       72,000 um2 against 40,000 um2.
+     - high
+     - A budget for every block and the dense drawing (section Area above).
+       The extractor without its DACs takes 23,720 um2, with ``sqrt_core``
+       at 9,893 um2, the follower at 3,382 um2 and the bias block at
+       3,375 um2 (``signoff run signoff/sqrt_extractor.toml``).
+     - The locked row ``area``, and the stretch rows ``core_area`` and
+       ``follower_area``
+   * - iout moves with the voltage at IOUT.
+     - On the extracted core, 1.4 to 1.8 % of full scale at 20 uA and 3.0 to
+       3.9 % at 50 uA between 2.5 V and 3.5 V, since M16 is not cascoded. A
+       plate that rides on IOUT would carry this into the modulator's code.
+     - high
+     - The modulator holds IOUT at 3.0 V with an integrator. The whole
+       extractor changes by 2.9 to 3.6 % over the same swing (``signoff run
+       signoff/sqrt_extractor.toml``, bench ``compliance``).
+     - The stretch row ``output_compliance``, and the modulator's bench of
+       IOUT's excursion under ``open:cell:dsm1``
+   * - No pin carried the current in M6 for the modulator's code-0 rule.
+     - The rule needs M6's current, and a 1:1 copy would add 58.8 uA at
+       ff_5v5 full scale and break the supply row.
+     - medium
+     - Port ISENSE, one M6 unit in place of a dummy at the end of the signal
+       mirror's middle row (i_in/12). With it the extractor draws 171 to
+       207 uA (``signoff run signoff/sqrt_extractor.toml``, bench
+       ``supply``), and the core's own hand sum grows by 4.92 uA.
+     - The locked row ``supply_current``, ``core_supply``, and the
+       modulator's zero-input cases under ``open:cell:dsm1``

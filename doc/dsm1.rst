@@ -38,7 +38,7 @@ Second review). The block is signed off only once each holds.
    * - The output reads code 0 while the current in M6 is below about
        0.5 uA (25 mV at the input).
      - On the extracted ``sqrt_core`` the output at zero input runs from
-       -2.92 uA to +1.20 uA over 40 untrimmed samples (about 15 codes of 256
+       -3.17 uA to +0.94 uA over 40 untrimmed samples (about 12 codes of 256
        at the top), and it moves by 0.8 uA with VDD (section Output at zero
        input below).
      - the vin = 0 V and -0.2 V cases, on trimmed mismatch samples as well
@@ -48,7 +48,7 @@ Second review). The block is signed off only once each holds.
        ss_5v5.
      - At zero input the extractor sources up to 5 uA (4.98 uA on the
        quadratic cell alone with no excess, from the cell-only zero-input deck
-       that the ``zero_input`` bench replaced, and 2.92 uA in the worst of 40
+       that the ``zero_input`` bench replaced, and 3.17 uA in the worst of 40
        samples of ``sqrt_core``) and the feedback can only add charge, so the
        plate rises to about VDD. The swing back to 3.0 V is 2.5 V at 5.5 V
        against 2.0 V at 5.0 V, a quarter larger.
@@ -82,8 +82,8 @@ move I16 by a microamp. The bench ``zero_input`` runs the extracted
      - -0.08 uA, -0.06 uA
      - 0.88 uA, 0.87 uA
    * - 40 samples at tt
-     - -2.92 uA to +1.20 uA (11 above zero)
-     - -1.37 uA to +1.70 uA
+     - -3.17 uA to +0.94 uA (11 above zero)
+     - -2.43 uA to +1.47 uA
 
 The supply dependence comes from the reference of the I4 source. MPQ's diode
 carries the current of the sink's copy MNP plus the body current of MNP's
@@ -98,7 +98,7 @@ For the modulator this means:
 
 * The sign of iout at zero input is not known. In most samples the block
   sources current and the integrator runs to its clamp, and in about one in
-  four (11 of 40) it sinks up to 1.20 uA and would read as flow. The code-0 rule must
+  four (11 of 40) it sinks up to 0.94 uA and would read as flow. The code-0 rule must
   therefore read the current in M6 through ISENSE, a copy of one M6 unit that
   does not see the excess in M14, and never the sign of iout.
 * Between 0 and 0.2 uA the output crosses a range of up to 3 uA in the

@@ -100,10 +100,11 @@ extractor's 40,000 um2 (the architecture, section Area).
      - 2,360 um2
    * - quadratic cell (39.5 by 23.9 um)
      - 942 um2
-   * - links over the quadratic cell, the space kept for M5, outer ring
-     - 2,100 um2
+   * - links over the quadratic cell, the space kept for M5, the ports'
+       links to the left edge, outer ring
+     - 2,244 um2
    * - ``sqrt_core`` against its budget of 14,000 um2
-     - 9,749 um2 (22,173 um2 as first drawn)
+     - 9,893 um2 (22,173 um2 as first drawn)
 
 Results
 =======
@@ -125,7 +126,7 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
      - 0.37 to 0.49 % over the five corners, worst at ff_5v5
    * - core_transfer_error_mc
      - at most 1.0 % in each of 40 samples
-     - worst 0.80 % (see Coupling below)
+     - worst 0.93 % (see Coupling below)
    * - core_supply
      - at most 169.4 uA, the hand sum of the branches (167.75 uA) plus 1 %
      - 167.35 to 167.69 uA over the five corners
@@ -135,10 +136,10 @@ signoff/sqrt_extractor.toml`` on the extracted netlist.
        (Modulator requirements, section Output at zero input)
    * - zero_input_0_mc, zero_input_200n_mc (stretch)
      - none
-     - -2.92 to +1.20 uA and -1.37 to +1.70 uA over 40 samples
+     - -3.17 to +0.94 uA and -2.43 to +1.47 uA over 40 samples
    * - core_area (stretch), and a goal of at most 14,000 um2
      - 14,000 um2 budget
-     - 9,749 um2
+     - 9,893 um2
 
 The output at i_in = 20 uA is 10.13 uA on the schematic at tt
 (``signoff sim signoff/sqrt_extractor.toml sqcore --schematic --corner tt``)
@@ -182,5 +183,10 @@ mismatch draws depend on the netlist's order). Over
 The schematic gives 0.632 % as its worst of the same 40 seeds (``signoff sim
 signoff/sqrt_extractor.toml sqcore --schematic --samples 40``), again a
 different draw because the extracted netlist orders its devices differently.
+The sense unit on ISENSE, which came with the extractor, changed the netlist
+once more. The worst of the 40 seeds is now 0.93 % (sample 14), and 300 samples
+give a mean of 0.458 %, a sigma of 0.104 % and a 99th percentile of 0.81 %, the
+same spread with a new draw. The row holds, but its worst of 40 can come within
+0.1 % of its limit.
 The coupling the metal 4 links add matters for the bandwidth and phase-margin
 rows, which come with the follower and are measured on the extracted netlist.

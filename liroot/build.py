@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from liroot import sizing
-from liroot.cells import quadratic_cell, sqrt_core
+from liroot.cells import bias, follower, quadratic_cell, sqrt_core, sqrt_extractor
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES (its test cells), check_layout and inspect
@@ -26,6 +26,12 @@ def block_cells():
     yield quadratic_cell.draw(w, l), Sample(sizing.quadratic_cell_netlist())
     core, checks = sqrt_core.draw()
     yield core, Sample(sizing.sqrt_core_netlist(), checks)
+    cell, block = follower.draw()
+    yield cell, Sample(follower.netlist(), block.checks)
+    cell, checks, _ = bias.draw()
+    yield cell, Sample(bias.netlist(), checks)
+    cell, checks = sqrt_extractor.draw()
+    yield cell, Sample(sqrt_extractor.netlist(), checks)
 
 
 def write_cell(build, cell, sample):

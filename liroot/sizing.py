@@ -213,7 +213,7 @@ SOURCE_CASCODE = (6, 4)
 SIGNAL_UNITS = {"M6": 12, "M7": 12, "M13": 3}
 SINK_UNITS = {"MNQ": 2, "MNS": 8, "MNP": 2}
 SOURCE_UNITS = {"MPQ": 2, "MPS": 8, "MP5": 2}
-CORE_PORTS = ["IIN", "IQ", "IOUT", "VCM", "VCN", "VCP", "VDD", "VSS"]
+CORE_PORTS = ["IIN", "IQ", "IOUT", "VCM", "VCN", "VCP", "VDD", "VSS", "ISENSE"]
 
 # The bias block hands the follower's OTA one gate voltage, VBP, of a pfet diode of this unit at
 # this current; the OTA's current sources are whole numbers of the same unit.
@@ -229,7 +229,7 @@ BODY_CURRENT_LENGTH = 4.0
 # the mirrors as the layout draws them: kind, unit, units, reference, cascoded, cascode size, nets
 CORE_MIRRORS = {
     "signal": ("pfet_g5v0d10v5", SIGNAL_UNIT, SIGNAL_UNITS, "M6", ["M7", "M13"], SIGNAL_CASCODE,
-               {"IN": "IIN", "M7": "X", "M13": "IOUT", "VB": "VCM", "RAIL": "VDD"}),
+               {"IN": "IIN", "M7": "X", "M13": "IOUT", "VB": "VCM", "RAIL": "VDD", "MSENSE": "ISENSE"}),
     "sink": ("nfet_g5v0d10v5", SINK_UNIT, SINK_UNITS, "MNQ", True, SINK_CASCODE,
              {"IN": "IQ", "MNS": "X", "MNP": "PQ", "VB": "VCN", "RAIL": "VSS"}),
     "source": ("pfet_g5v0d10v5", SOURCE_UNIT, SOURCE_UNITS, "MPQ", True, SOURCE_CASCODE,
@@ -239,6 +239,8 @@ CORE_MIRRORS = {
 
 # the arrays as the layout draws them: rows of units, and the fingers of each output's one cascode
 CORE_ROWS = {"signal": 3, "sink": 6, "source": 3}
+# one M6 unit outside the centroid copies i_in/12 to ISENSE for the modulator's zero-input rule
+CORE_EXTRAS = {"signal": ["MSENSE"], "sink": [], "source": []}
 CASCODE_FINGERS = {"signal": {"M7": 8, "M13": 2}, "sink": {"MNQ": 2, "MNS": 8, "MNP": 2},
                    "source": {"MPQ": 2, "MPS": 8, "MP5": 2}}
 
@@ -290,6 +292,7 @@ def core_supply(quarter, i_in):
         i_in,
         i_in * signal["M7"] / signal["M6"],
         i_in * signal["M13"] / signal["M6"],
+        i_in * len(CORE_EXTRAS["signal"]) / signal["M6"],
         into_source,
         into_source * source["MPS"] / source["MPQ"],
         into_source * source["MP5"] / source["MPQ"],
@@ -305,7 +308,8 @@ def sqrt_core_netlist():
     for name, (kind, (w, l), units, reference, cascode, cascode_size, nets) in CORE_MIRRORS.items():
         lines.append(f"* {name} mirror")
         lines += mirror.netlist(kind, number(w), number(l), units, reference, cascode, nets,
-                                (number(cascode_size[0]), number(cascode_size[1])), CASCODE_FINGERS[name])
+                                (number(cascode_size[0]), number(cascode_size[1])), CASCODE_FINGERS[name],
+                                CORE_EXTRAS[name])
     lines += ["* quadratic cell, deep n-well on VDD", "Xquad X Y IOUT VSS VDD quadratic_cell", ".ends"]
     return "\n".join(lines) + "\n"
 

@@ -64,3 +64,17 @@ def test_generator_offsets(tmp_path, kind, w, l, nf):
         box = db.Region(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
         assert (box - metal).is_empty(), f"{rect} is not all metal 1"
     assert len(metal) == len(predicted)
+
+
+def test_painted_reads_only_its_layer():
+    cell = Cell("painted")
+    cell.lines += ["box 0um 0um 1um 1um", "paint m3", "box 0um 0um 2um 2um", "paint m2"]
+    assert [(rect.x1, rect.y1) for rect in cell.painted("m3")] == [(1000, 1000)]
+    assert cell.painted("m3", since=2) == []
+
+
+def test_painted_garbled_box_fails():
+    cell = Cell("painted")
+    cell.lines += ["box 0um zero 1um 1um", "paint m3"]
+    with pytest.raises(ValueError):
+        cell.painted("m3")

@@ -224,7 +224,7 @@ def test_command_line(built):
     command = [sys.executable, "-m", "liroot.layout.check", str(built), "--cell", "mirror_p14c"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "centroid OUT: (19.590, 5.650) um" in result.stdout
+    assert "centroid OUT: (19.690, 5.650) um" in result.stdout
 
 
 # one cascode a device
@@ -263,3 +263,22 @@ def test_crowded_verticals_raise():
     with pytest.raises(LayoutError, match="closer than 1000 nm"):
         mirror.draw(Cell("crowded"), 0, 0, "nfet_g5v0d10v5", 3, 0.5, {"REF": 1, "OUT": 4}, cascode=["OUT"],
                     cascode_size=(0.5, 0.5), cascode_fingers={"OUT": 1})
+
+
+# extra units outside the centroid
+
+def test_extra_unit_replaces_a_dummy_and_is_wired(tmp_path):
+    cell = Cell("extra")
+    drawn = mirror.draw(cell, 0, 0, "nfet_g5v0d10v5", 3, 4, {"REF": 2, "OUT": 8}, rows=2, extras=["SENSE"])
+    assert drawn.rows[1][-1] == "SENSE" and drawn.rows[0][-1] == "DUMMY"
+    assert drawn.expected["units"]["SENSE"] == 1
+    assert drawn.expected["groups"] == [["REF", "OUT"]]
+    assert "SENSE" in drawn.pins
+    lines = mirror.netlist("nfet_g5v0d10v5", 3, 4, {"REF": 2, "OUT": 8}, nets={"SENSE": "ISENSE"}, extras=["SENSE"])
+    assert lines[-1].split()[:5] == ["XSENSE_0", "ISENSE", "IN", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("extras, message", [(["OUT"], "bad extra unit name"), (["A", "B"], "need as many dummies")])
+def test_bad_extras_raise(extras, message):
+    with pytest.raises(LayoutError, match=message):
+        mirror.draw(Cell("extra"), 0, 0, "nfet_g5v0d10v5", 3, 4, {"REF": 2, "OUT": 8}, rows=2, extras=extras)

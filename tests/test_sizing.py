@@ -223,8 +223,8 @@ def test_cascode_on_a_net_of_unknown_voltage_fails():
 
 # supply
 def test_core_supply_hand_sum():
-    # IQ 5, M6 and M7 59 each, M13 14.75, MPQ 5, MPS 20, MP5 5 uA
-    assert sizing.core_supply(5e-6, 59e-6) == pytest.approx(167.75e-6)
+    # IQ 5, M6 and M7 59 each, M13 14.75, the sense copy 4.92, MPQ 5, MPS 20, MP5 5 uA
+    assert sizing.core_supply(5e-6, 59e-6) == pytest.approx(172.67e-6, abs=0.01e-6)
     assert sizing.core_supply(5e-6, 0) == pytest.approx(35e-6)
 
 

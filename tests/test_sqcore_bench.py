@@ -103,7 +103,7 @@ def test_schematic_at_tt_against_hand_value(tmp_path):
     assert figures["out_20u_ua"] == pytest.approx(hand * 1e6, rel=0.05)
     assert 0 <= figures["transfer_error_pct"] < 1.0
 
-    # the branches at 59 uA: 5 + 59 + 59 + 14.75 + 5 + 20 + 5 uA; the run gave 167.48 uA
+    # the branches at 59 uA: 5 + 59 + 59 + 14.75 + 4.92 (the sense copy) + 5 + 20 + 5 uA
     supply = sizing.core_supply(quarter, sqcore.STOP)
-    assert supply == pytest.approx(167.75e-6)
+    assert supply == pytest.approx(172.67e-6, abs=0.01e-6)
     assert figures["idd_ua"] == pytest.approx(supply * 1e6, rel=0.01)

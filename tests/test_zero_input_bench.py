@@ -15,13 +15,14 @@ zero input from device currents
 .include "{header}"
 .include "{netlist}"
 .param vdd=5.0
-Xdut IIN IQ IOUT VCM VCN VCP VDD VSS sqrt_core
+Xdut IIN IQ IOUT VCM VCN VCP VDD VSS ISENSE sqrt_core
 Vdd VDD 0 5.0
 Vss VSS 0 0
 Vcm VCM 0 {vcm}
 Vcp VCP 0 {vcp}
 Vcn VCN 0 {vcn}
 Vout IOUT VSS 3.0
+Vsense ISENSE VSS 1.5
 Iq VDD IQ 5u
 Iin IIN VSS 0
 .control

@@ -21,13 +21,15 @@ PROBE = 20e-6
 VCM_DROP = 3.0
 VCP_DROP = 2.1
 VCN = 1.6
+# the sense copy's output, where the modulator's sense input would hold it
+VSENSE = 1.5
 
 DECK = """\
 Liroot sqrt_core bench
 .include "{header}"
 .include "{netlist}"
 
-Xdut IIN IQ IOUT VCM VCN VCP VDD VSS sqrt_core
+Xdut IIN IQ IOUT VCM VCN VCP VDD VSS ISENSE sqrt_core
 
 * supplies, cascode biases and output
 Vdd VDD 0 {{vdd}}
@@ -36,6 +38,7 @@ Vcm VCM 0 {{vdd-{vcm_drop}}}
 Vcp VCP 0 {{vdd-{vcp_drop}}}
 Vcn VCN 0 {vcn}
 Vout IOUT VSS 3.0
+Vsense ISENSE VSS {vsense}
 
 * quarter-scale current and the input current drawn from M6
 Iq VDD IQ {quarter}
@@ -62,7 +65,7 @@ def write_deck(folder, header, netlist, name="sqcore", sweep=(START, STOP, STEP)
     deck = folder / f"{name}.sp"
     start, stop, step = sweep
     deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                                vcm_drop=VCM_DROP, vcp_drop=VCP_DROP, vcn=VCN, quarter=QUARTER,
+                                vcm_drop=VCM_DROP, vcp_drop=VCP_DROP, vcn=VCN, vsense=VSENSE, quarter=QUARTER,
                                 start=start, stop=stop, step=step, table=f"{name}_sweep.txt"))
     return deck
 

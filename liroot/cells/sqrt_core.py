@@ -1,5 +1,7 @@
 """The current path around the quadratic cell: signal mirror, I4 source and sink, I5, and the cell."""
 
+from dataclasses import dataclass
+
 from liroot import sizing
 from liroot.cells import quadratic_cell
 from liroot.layout import guard, mirror
@@ -21,12 +23,14 @@ LINK_PITCH = 1000
 LINK_END = 300        # a link's via from the end of its pin
 STACK = 320
 OUTER_CLEAR = 1500    # outlines to the outer ring's centre line
+PORT_REACH = 1000     # port links end this far left of the blocks
+PORT_PIN = 600
 
 # core verticals on metal 3, left to right, over the right end of the arrays
 BAND = ["X", "Y", "IOUT", "PQ", "VDD", "VSS"]
 # ports that sit on a block's pin rather than on a core vertical
-PIN_PORTS = {("signal", "IN"): "IIN", ("signal", "VB"): "VCM", ("sink", "IN"): "IQ", ("sink", "VB"): "VCN",
-             ("source", "VB"): "VCP"}
+PIN_PORTS = {("signal", "IN"): "IIN", ("signal", "VB"): "VCM", ("signal", "MSENSE"): "ISENSE",
+             ("signal", "M13"): "IOUT", ("sink", "IN"): "IQ", ("sink", "VB"): "VCN", ("source", "VB"): "VCP"}
 QUADRATIC_NETS = {"IIN": "X", "I4": "Y", "IOUT": "IOUT", "VSS": "VSS", "DNW": "VDD"}
 
 
@@ -40,7 +44,8 @@ def _draw_mirror(cell, checks, name, x, y, ring):
     kind, (w, l), units, reference, cascode, cascode_size, nets = sizing.CORE_MIRRORS[name]
     drawn = mirror.draw(cell, x / 1000, y / 1000, kind, w, l, units, reference=reference,
                         rows=sizing.CORE_ROWS[name], cascode=cascode, cascode_size=cascode_size,
-                        cascode_fingers=sizing.CASCODE_FINGERS[name], dummy=DUMMIES[name], ring=ring)
+                        cascode_fingers=sizing.CASCODE_FINGERS[name], dummy=DUMMIES[name], ring=ring,
+                        extras=sizing.CORE_EXTRAS[name])
     guard.rename_rings(cell, first_ring, {mirror.RAIL[kind]: nets["RAIL"]})
     checks.setdefault("mirror", []).append(drawn.expected)
     return drawn, nets
@@ -60,26 +65,45 @@ def _link_levels(pins):
     return levels
 
 
+@dataclass
+class Block:
+    """Outline and pins (net: (layer, Rect)) of the core drawn into a larger cell, in nm."""
+    outline: Rect
+    pins: dict
+
+
 def draw():
     """The block and what its primitives' layout checks expect of it."""
     cell = Cell(NAME)
     checks = {}
+    block = draw_into(cell, checks, 0, 0)
+    for key, (layer, rect) in block.pins.items():
+        cell.label(key.removesuffix("_W"), layer, rect)
+    return cell, checks
 
+
+def draw_into(cell, checks, x, y, outer_ring=True):
+    """Draw the core with the quadratic cell's outline at (x, y) nm; return its outline and port pins.
+
+    The ports on the mirrors and the two rails come out on metal 4 at the core's left edge (keyed
+    NET_W), and IOUT, VDD and VSS are also the core verticals on the right. Without its outer ring, the core sits inside the ring of the block
+    that places it.
+    """
     # quadratic cell at the bottom left
     first_ring = len(cell.rings)
     w, l = sizing.quadratic_cell_size()
     probe = quadratic_cell.draw_into(Cell("probe"), w, l, 0, 0)
-    quad = quadratic_cell.draw_into(cell, w, l, -probe.outline.x0 / 1000, -probe.outline.y0 / 1000)
+    quad = quadratic_cell.draw_into(cell, w, l, (x - probe.outline.x0) / 1000, (y - probe.outline.y0) / 1000)
     guard.rename_rings(cell, first_ring, QUADRATIC_NETS)
     quad_levels = {net: quad.outline.y1 + CHANNEL_CLEAR + k * LINK_PITCH
                    for k, net in enumerate(["VSS", "X", "Y", "IOUT", "VDD"])}
 
     # sink over the quadratic cell's links, the two pfet mirrors in one n-well over the sink
     sink_y = max(quad_levels.values()) + LINK // 2 + BLOCK_GAP
-    sink, sink_nets = _draw_mirror(cell, checks, "sink", 0, sink_y, True)
-    source, source_nets = _draw_mirror(cell, checks, "source", 0, sink.outline.y1 + NWELL_GAP, False)
+    sink, sink_nets = _draw_mirror(cell, checks, "sink", x, sink_y, True)
+    source, source_nets = _draw_mirror(cell, checks, "source", x, sink.outline.y1 + NWELL_GAP, False)
     signal_y = source.ring.y1 - guard.NWELL_OVER_TAP
-    signal, signal_nets = _draw_mirror(cell, checks, "signal", 0, signal_y, False)
+    signal, signal_nets = _draw_mirror(cell, checks, "signal", x, signal_y, False)
     nwell = source.ring.union(signal.ring)
     guard.nwell_ring(cell, nwell, "VDD", bars=source.taps + signal.taps)
 
@@ -95,53 +119,68 @@ def draw():
         raise LayoutError(f"the core verticals end at {max(band_x.values())} nm, past the rails at {limit} nm")
     reach = {net: [] for net in BAND}
 
-    def link(net, x, y, bottom="m3"):
-        """Metal 4 from a via stack at (x, y) to the core vertical of net."""
-        _stack(cell, x, y, bottom, "m4")
-        _stack(cell, band_x[net], y, "m3", "m4")
-        cell.box("m4", Rect(min(x, band_x[net]) - STACK // 2, y - LINK // 2, max(x, band_x[net]) + STACK // 2,
-                            y + LINK // 2))
-        reach[net].append(y)
+    def link(net, x_from, y_at, bottom="m3"):
+        """Metal 4 from a via stack at (x_from, y_at) to the core vertical of net."""
+        _stack(cell, x_from, y_at, bottom, "m4")
+        _stack(cell, band_x[net], y_at, "m3", "m4")
+        cell.box("m4", Rect(min(x_from, band_x[net]) - STACK // 2, y_at - LINK // 2,
+                            max(x_from, band_x[net]) + STACK // 2, y_at + LINK // 2))
+        reach[net].append(y_at)
 
     # quadratic cell's pins up to their links
     for key, (layer, pin) in quad.pins.items():
         net = QUADRATIC_NETS[key]
-        y = quad_levels[net]
-        x = pin.centre[0]
-        cell.box("m2", Rect(pin.x0, pin.y0, pin.x1, y + STACK // 2))
-        link(net, x, y, "m2")
+        level = quad_levels[net]
+        cell.box("m2", Rect(pin.x0, pin.y0, pin.x1, level + STACK // 2))
+        link(net, pin.centre[0], level, "m2")
 
-    # each mirror's pins on shared nets, and the n-well ring's tie to VDD beside the signal mirror
+    # each mirror's pins on shared nets to the core verticals, its ports to the left edge, and the
+    # n-well ring's tie to VDD beside the signal mirror
+    pins = {}
+    left = x - PORT_REACH
+    ports = {(name, key): port for (name, key), port in PIN_PORTS.items()}
     nwell_tie = Rect(nwell.x1 - VERTICAL // 2, signal.ring.y0 + 1000, nwell.x1 + VERTICAL // 2,
                      signal.ring.y1 - 1000)
     for name, (drawn, nets) in blocks.items():
-        pins = [(nets[key], rect) for key, (_, rect) in drawn.pins.items() if nets[key] in BAND]
+        wanted = [(nets[key], rect) for key, (_, rect) in drawn.pins.items() if nets[key] in BAND]
+        wanted += [(f"port {ports[(name, key)]}", rect) for key, (_, rect) in drawn.pins.items()
+                   if (name, key) in ports]
+        # the rails reach the left edge from the rings' left sides
         if name == "signal":
-            pins.append(("VDD ring", nwell_tie))
-        for (net, rect), y in _link_levels(pins).items():
+            wanted.append(("VDD ring", nwell_tie))
+            wanted.append(("port VDD", Rect(nwell.x0 - VERTICAL // 2, nwell_tie.y0, nwell.x0 + VERTICAL // 2,
+                                            nwell_tie.y1)))
+        if name == "sink":
+            wanted.append(("port VSS", Rect(sink.ring.x0 - VERTICAL // 2, sink.ring.y0 + 1000,
+                                            sink.ring.x0 + VERTICAL // 2, sink.ring.y1 - 1000)))
+        for (net, rect), level in _link_levels(wanted).items():
             if net == "VDD ring":
-                link("VDD", nwell.x1, y, "m1")
+                link("VDD", nwell.x1, level, "m1")
+            elif net.startswith("port "):
+                _stack(cell, rect.centre[0], level, "m1" if net in ("port VDD", "port VSS") else "m3", "m4")
+                cell.box("m4", Rect(left, level - LINK // 2, rect.centre[0] + STACK // 2, level + LINK // 2))
+                pins[f"{net.split()[1]}_W"] = ("m4", Rect(left, level - LINK // 2, left + PORT_PIN, level + LINK // 2))
             else:
-                link(net, rect.centre[0], y)
+                link(net, rect.centre[0], level)
 
-    # outer substrate ring, tied to VSS's vertical at its top
     outline = quad.outline
     for drawn, _ in blocks.values():
         outline = outline.union(drawn.outline)
-    outline = outline.union(Rect(outline.x0, outline.y0, max(band_x.values()) + VERTICAL, outline.y1))
-    outer = outline.grow(OUTER_CLEAR)
-    guard.substrate_ring(cell, outer, "VSS")
-    _stack(cell, band_x["VSS"], outer.y1, "m1", "m3")
-    reach["VSS"].append(outer.y1)
+    outline = outline.union(Rect(left, outline.y0, max(band_x.values()) + VERTICAL, outline.y1))
 
-    # core verticals, with the ports labelled on them and on the blocks' pins
-    for net, x in band_x.items():
+    # outer substrate ring, tied to VSS's vertical at its top
+    if outer_ring:
+        outer = outline.grow(OUTER_CLEAR)
+        guard.substrate_ring(cell, outer, "VSS")
+        _stack(cell, band_x["VSS"], outer.y1, "m1", "m3")
+        reach["VSS"].append(outer.y1)
+        outline = outer.grow(guard.TAP_HALF)
+
+    # core verticals, the ports IOUT, VDD and VSS among them
+    for net, x_band in band_x.items():
         low, high = min(reach[net]), max(reach[net])
-        rect = Rect(x - VERTICAL // 2, low - STACK // 2 - 100, x + VERTICAL // 2, high + STACK // 2 + 100)
+        rect = Rect(x_band - VERTICAL // 2, low - STACK // 2 - 100, x_band + VERTICAL // 2, high + STACK // 2 + 100)
         cell.box("m3", rect)
         if net in sizing.CORE_PORTS:
-            cell.label(net, "m3", rect)
-    for (name, key), port in PIN_PORTS.items():
-        layer, rect = blocks[name][0].pins[key]
-        cell.label(port, layer, rect)
-    return cell, checks
+            pins[net] = ("m3", rect)
+    return Block(outline, pins)

@@ -253,6 +253,16 @@ class Cell:
             self.box(upper, rect.grow(VIA_ENCLOSURE_NM))
             self.box(contact, rect)
 
+    def painted(self, layer, since=0):
+        """Rectangles (nm) painted on layer, from line since of the cell's Tcl on."""
+        lines = self.lines[since:]
+        found = []
+        for box, paint in zip(lines, lines[1:]):
+            if paint == f"paint {layer}" and box.startswith("box "):
+                x0, y0, x1, y1 = (round(float(value[:-2]) * 1000) for value in box.split()[1:])
+                found.append(Rect(x0, y0, x1, y1))
+        return found
+
     def label(self, text, layer, rect):
         if layer not in LABEL_LAYERS:
             raise LayoutError(f"label {text} must sit on a metal, not {layer!r}")

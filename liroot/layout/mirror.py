@@ -30,7 +30,7 @@ VERTICAL_PITCH = 1000
 # The gap after the left dummies is wider, to hold the via that joins each row's gate bar to IN
 # clear of the strips on both sides.
 BAR_VIA_GAP = {"nfet_g5v0d10v5": 600, "pfet_g5v0d10v5": 300}
-VB_TO_ARRAY = 600     # VB pad left of the array
+VB_TO_ARRAY = 700     # VB pad left of the array, clear of a via stack on it
 RING_CLEAR = 800      # ring centre line beyond the VB pad
 VIA1 = 260
 VIA2 = 280
@@ -162,7 +162,8 @@ def arrange(units, rows, columns):
     return grid
 
 
-def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode_size=None, cascode_fingers=None):
+def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode_size=None, cascode_fingers=None,
+            extras=()):
     """Schematic lines of the real devices; nets maps IN, VB, RAIL and each output to a net name.
 
     A cascoded device's units share one drain node, NAME_D, and its cascode is written as one
@@ -187,6 +188,8 @@ def netlist(kind, w, l, units, reference="REF", cascode=None, nets=None, cascode
             for index in range(fingers):
                 lines.append(f"X{CASCODE_PREFIX}{name}_{index} {drain} {names['VB']} {inner} {rail} {model} "
                              f"w={_number(width / 1000)} l={cl}")
+    for name in extras:
+        lines.append(f"X{name}_0 {names.get(name, name)} {names['IN']} {rail} {rail} {model} w={w} l={l}")
     return lines
 
 
@@ -233,6 +236,7 @@ class Plan:
     kind: str
     reference: str
     outputs: list
+    extras: list        # devices on the mirror's gate outside the centroid, one unit each
     cascoded: list
     dummy: str
     grid: list          # device names of every array row, dummies included, bottom row first
@@ -247,8 +251,12 @@ class Plan:
     taps: list          # y of the tap bars across the ring
 
 
-def place(x, y, kind, w, l, units, reference, dummies, rows, cascoded, cascode_size, widths, dummy, margin):
-    """A plan with the outline's lower left corner at (x, y) um; the array's first dummy starts at 0 locally."""
+def place(x, y, kind, w, l, units, reference, dummies, rows, cascoded, cascode_size, widths, dummy, margin,
+          extras=()):
+    """A plan with the outline's lower left corner at (x, y) um; the array's first dummy starts at 0 locally.
+
+    Each extra unit takes the place of a dummy at the right end of the middle row.
+    """
     spec = DEVICES[kind]
     gap = UNIT_GAP[kind]
     w_nm, l_nm = nm(w), nm(l)
@@ -257,6 +265,9 @@ def place(x, y, kind, w, l, units, reference, dummies, rows, cascoded, cascode_s
     columns = sum(units.values()) // rows
     grid = arrange(units, rows, columns)
     names = [[dummy] * dummies + row + [dummy] * dummies for row in grid]
+    # an extra unit stands in for the middle row's last dummy, since it is a unit of the same size
+    for k, extra in enumerate(extras):
+        names[rows // 2][-1 - k] = extra
 
     slots = {}
     extra = max(BAR_VIA_GAP[kind] - gap, 0)
@@ -290,7 +301,7 @@ def place(x, y, kind, w, l, units, reference, dummies, rows, cascoded, cascode_s
     def shifted(rect):
         return Rect(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
 
-    return Plan(kind, reference, [name for name in units if name != reference], cascoded, dummy, names,
+    return Plan(kind, reference, [name for name in units if name != reference], list(extras), cascoded, dummy, names,
                 {key: (ux + dx, uy + dy) for key, (ux, uy) in slots.items()}, (w, l),
                 {name: (cx + dx, cy + dy, f, fw, fl) for name, (cx, cy, f, fw, fl) in cascodes.items()},
                 in_x + dx, vb_x + dx, rail_x + dx, shifted(ring_local), shifted(outline_local),
@@ -342,7 +353,7 @@ def wire(cell, plan, draw_ring):
     """Place the devices of plan and wire them; return the pins (net: (layer, Rect))."""
     dummy = plan.dummy
     devices, cascodes = _place_devices(cell, plan)
-    keys = [_track_key(plan, name) for name in [plan.reference] + plan.outputs] + ["RAIL"]
+    keys = [_track_key(plan, name) for name in [plan.reference] + plan.outputs + plan.extras] + ["RAIL"]
     first_strip = min(device.sd(0).x0 for row in devices.values() for _, device in row)
     last_strip = max(device.sd(1).x1 for row in devices.values() for _, device in row)
 
@@ -358,12 +369,12 @@ def wire(cell, plan, draw_ring):
         vertical_x[_track_key(plan, name)] = _centre_x(strips[0])
         if name != plan.reference:
             vertical_x[name] = _centre_x(strips[1::2][-1])
-    free = first_strip + VERTICAL_PITCH // 2
-    for name in plan.outputs:
-        if name not in plan.cascoded:
-            vertical_x[name] = free
-            free += VERTICAL_PITCH
     vertical_x["IN"] = plan.in_x
+    free = first_strip + VERTICAL_PITCH // 2
+    for name in [output for output in plan.outputs if output not in plan.cascoded] + plan.extras:
+        while any(abs(free - taken) < VERTICAL_PITCH for taken in vertical_x.values()):
+            free += VERTICAL_PITCH // 2
+        vertical_x[name] = free
     crowded = sorted(vertical_x.values())
     if any(b - a < VERTICAL_PITCH for a, b in zip(crowded, crowded[1:])):
         raise LayoutError(f"metal 3 verticals at {crowded} nm are closer than {VERTICAL_PITCH} nm; "
@@ -442,7 +453,7 @@ def wire(cell, plan, draw_ring):
         rect = Rect(x_vertical - VERTICAL // 2, min(found) - VIA2 // 2 - VIA_END,
                     x_vertical + VERTICAL // 2, max(found) + VIA2 // 2 + VIA_END)
         cell.box("m3", rect)
-        if key in plan.outputs or key == "IN":
+        if key in plan.outputs or key in plan.extras or key == "IN":
             pins[key] = ("m3", rect)
 
     # rail: every rail track to the rail vertical, and to the ring when the mirror has its own
@@ -458,7 +469,7 @@ def wire(cell, plan, draw_ring):
 
 
 def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None,
-         cascode_fingers=None, dummy=DUMMY, ring=True):
+         cascode_fingers=None, dummy=DUMMY, ring=True, extras=()):
     """Draw the mirror with its outline's lower left corner at (x, y) um.
 
     units maps each device, the reference among them, to its unit count; the units fill rows of a
@@ -467,7 +478,10 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
     cascode_fingers[device] fingers (default: one a unit) of cascode_size per unit. Dummies have
     their source and drain on the rail and their gate on the array's gate bar. Pins are metal 3
     over the block: IN, each output, VB and RAIL (VSS for nfet, VDD for pfet). With ring False
-    the caller draws one ring around this and other blocks, outside the returned ring line.
+    the caller draws one ring around this and other blocks, outside the returned ring line. extras
+    names single units on the mirror's gate that need no matching (a sense copy), each drawn in
+    place of a dummy at the right end of the middle row, with its own pin and left out of the
+    centroids.
     """
     if dummy != DUMMY and (not NAME.match(dummy) or dummy in units):
         raise LayoutError(f"bad dummy name {dummy!r}")
@@ -475,16 +489,24 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
     cascode_size = cascode_size or (w, l)
     widths = cascode_widths(units, cascoded, cascode_size, cascode_fingers)
     margin = guard.NWELL_OVER_TAP if kind == "pfet_g5v0d10v5" else guard.TAP_HALF
+    extras = list(extras)
+    for name in extras:
+        if not isinstance(name, str) or not NAME.match(name) or name in units or name in (dummy, DUMMY) \
+                or name in PORT_KEYS:
+            raise LayoutError(f"bad extra unit name {name!r}")
+    if len(extras) > dummies:
+        raise LayoutError(f"{len(extras)} extra units need as many dummies at each end, not {dummies}")
     plan = place(x, y, kind, w, l, units, reference, dummies, row_count, cascoded, cascode_size, widths, dummy,
-                 margin)
+                 margin, extras)
     pins = wire(cell, plan, ring)
     placed_rows = [list(row) for row in plan.grid]
     if ring:
         BODY_RING[kind](cell, plan.ring, RAIL[kind], bars=plan.taps)
 
     counts = dict(units)
+    counts.update({name: 1 for name in extras})
     counts[dummy] = sum(row.count(dummy) for row in placed_rows)
-    expected = {"units": counts, "reference": reference, "groups": [[reference] + plan.outputs],
+    expected = {"units": counts, "reference": reference, "groups": [[reference] + plan.outputs], "extras": extras,
                 "rows": placed_rows, "tolerance": TOLERANCE, "dummy": dummy, "own_only": dummy != DUMMY}
     return Mirror(plan.outline, pins, plan.ring, placed_rows, expected, plan.taps)
 
@@ -524,6 +546,7 @@ def inspect_layout(gds_path, cell_name, expected):
     except (KeyError, TypeError, ValueError) as error:
         return {}, [f"{cell_name}: unreadable expectation {expected!r} ({error})"]
     dummy = expected.get("dummy", DUMMY)
+    ends = {dummy} | set(expected.get("extras", []))
     if expected.get("own_only", False):
         units = [unit for unit in units if unit.device in counts]
         if not units:
@@ -543,7 +566,7 @@ def inspect_layout(gds_path, cell_name, expected):
     for number, row in enumerate(layout_rows):
         names = [unit.device for unit in row]
         for end, unit in (("left", row[0]), ("right", row[-1])):
-            if unit.device != dummy:
+            if unit.device not in ends:
                 problems.append(f"{cell_name}: row {number} ends on the {end} with {unit.name}, not a dummy")
         if order is not None and number < len(order) and names != order[number]:
             problems.append(f"{cell_name}: row {number} reads {' '.join(names)}, expected {' '.join(order[number])}")

@@ -297,6 +297,29 @@ def _expected(expected):
     return rows, counts, float(tolerance), matched
 
 
+def _own_dummies(found):
+    """The matched units and the dummies in their rows within two unit widths of them.
+
+    A block can hold other arrays whose dummies are also named DUMMY (a resistor's end strips), so
+    dummies away from the pair are left out.
+    """
+    matched = [unit for unit in found if unit.device != DUMMY]
+    if not matched:
+        return found
+    width = max(unit.box[2] - unit.box[0] for unit in matched)
+    x0 = min(unit.box[0] for unit in matched) - 2 * width
+    x1 = max(unit.box[2] for unit in matched) + 2 * width
+    levels = [((unit.box[1] + unit.box[3]) / 2) for unit in matched]
+    height = max(unit.box[3] - unit.box[1] for unit in matched)
+
+    def near(unit):
+        middle = (unit.box[1] + unit.box[3]) / 2
+        return (x0 <= unit.box[0] and unit.box[2] <= x1
+                and any(abs(middle - level) < height / 2 for level in levels))
+
+    return matched + [unit for unit in found if unit.device == DUMMY and near(unit)]
+
+
 def inspect_pair(gds_path, cell_name, expected):
     """Centroid of each matched device (um) and the list of problems."""
     try:
@@ -309,6 +332,7 @@ def inspect_pair(gds_path, cell_name, expected):
         return {}, [str(error)]
     if not found:
         return {}, [f"{cell_name}: no units of {', '.join(sorted(counts))}"]
+    found = _own_dummies(found)
 
     problems = []
     for name, count in sorted(counts.items()):

@@ -21,7 +21,9 @@ based on the MOS translinear principle, section 2). The specification is
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/`, and the cascode length rule |
 | quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | passes drc, lvs and pex, and the row `quadratic_law` (bench `core`) at five corners |
-| current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | passes drc, lvs and pex, and the rows `core_transfer_error`, `core_transfer_error_mc` and `core_supply` (bench `sqcore`); 9,749 um2 against a budget of 14,000 um2; bench `zero_input` prints its output at zero input (doc/sqrt_core.rst) |
+| follower (OTA, M5, compensation, R) | `liroot/cells/follower.py` | passes drc, lvs and pex; phase margin at least 71 degrees and bandwidth at least 6.3 MHz on the schematic at five corners (benches `stability` and `ac`, doc/follower.rst); 3,382 um2 with R against budgets of 3,000 um2 and 400 um2 for R |
+| current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | passes drc, lvs and pex, and the rows `core_transfer_error`, `core_transfer_error_mc` and `core_supply` (bench `sqcore`); 9,893 um2 against a budget of 14,000 um2; bench `zero_input` prints its output at zero input (doc/sqrt_core.rst) |
+| bias block (`bias`) | `liroot/cells/bias.py` | passes drc, lvs and pex; VBP, IQ, I5's fixed part and the cascode gates from IREF with 9.75 uA of its own; the rows `bias_startup_current`, `bias_startup_time` and `bias_own_current` (bench `startup`) and `biased_core_transfer_error`, `biased_core_saturation` and `biased_core_supply` (bench `biased_core`, sqrt_core driven by the block) at five corners; 3,365 um2 against a budget of 3,500 um2 (doc/bias.rst) |
 
 Every primitive has a sample cell that passes drc, lvs and pex on its own (doc/primitives.rst). These
 are the project's own rows and checks. The extractor itself is signed off only when `signoff run
