@@ -163,7 +163,8 @@ pending list that will.
 Found while designing
 =====================
 
-Two cases came up while the current path around the quadratic cell was sized.
+Two cases came up while the current path around the quadratic cell was sized,
+and one while the offset DAC's unit was sized.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +197,17 @@ Two cases came up while the current path around the quadratic cell was sized.
        the schematic, which are not kept either and are not reproduced here.
      - ``core_transfer_error_mc``, worst of 40 samples 0.67 % after
        extraction in ``signoff run signoff/sqrt_extractor.toml``
+   * - The planned offset-DAC unit misses its sigma, and cannot be one
+       device.
+     - The nfet's model bins end at L = 20.2 um, so a 0.5/76 unit does not
+       simulate. Its stack of 4 x 0.5/19 reaches a current sigma of 0.519 %
+       at ff over 400 units, against 0.5 %.
+     - high
+     - The unit is 5 x 0.5/19 (0.425 % at ff), drawn as one five-finger
+       device a unit. The array of 31 takes 5,525 um2 instead of about
+       5,000 um2.
+     - ``python3 characterisation/dac_unit.py`` and its test, which repeats
+       the tt run and checks where the bins end
 
 Points that held
 ================

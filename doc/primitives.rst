@@ -34,3 +34,7 @@ takes their places from the GDS.
 .. include:: primitives/resistor.rst
 
 .. include:: primitives/mimcap.rst
+
+.. include:: primitives/logic.rst
+
+.. include:: primitives/unit_array.rst

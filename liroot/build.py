@@ -10,7 +10,7 @@ from liroot.cells import bias, follower, quadratic_cell, sqrt_core, sqrt_extract
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES (its test cells), check_layout and inspect
-PRIMITIVES = ["guard", "mirror", "pair", "resistor", "mimcap"]
+PRIMITIVES = ["guard", "mirror", "pair", "resistor", "mimcap", "logic", "unit_array"]
 
 
 def primitive_cells(modules=PRIMITIVES):

@@ -47,6 +47,8 @@ def test_grid():
     ("nfet_g5v0d10v5", 3, 2, 1),
     ("nfet_g5v0d10v5", 6, 1, 2),
     ("pfet_g5v0d10v5", 3, 2, 1),
+    ("nfet_g5v0d10v5_bottom", 0.5, 19, 3),
+    ("nfet_g5v0d10v5_bottom", 3, 2, 1),
 ])
 def test_generator_offsets(tmp_path, kind, w, l, nf):
     """Every strip and gate contact we predict is metal 1 in the GDS that Magic writes."""
@@ -59,11 +61,16 @@ def test_generator_offsets(tmp_path, kind, w, l, nf):
     top = layout.cell("offsets")
     metal = db.Region(top.begin_shapes_rec(layout.find_layer(*MET1))).merged()
     predicted = [device.sd(i) for i in range(nf + 1)]
-    predicted += [device.gate(k, side) for k in range(nf) for side in ("bottom", "top")]
+    sides = ("bottom", "top") if device.spec.top_gate else ("bottom",)
+    predicted += [device.gate(k, side) for k in range(nf) for side in sides]
     for rect in predicted:
         box = db.Region(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
         assert (box - metal).is_empty(), f"{rect} is not all metal 1"
     assert len(metal) == len(predicted)
+    outline = device.outline
+    bbox = top.bbox().to_dtype(layout.dbu)
+    # the drawing reaches at most 20 nm over the outline's top, which the row gaps allow for
+    assert 0 <= round(bbox.top * 1000) - outline.y1 <= 20
 
 
 def test_painted_reads_only_its_layer():

@@ -34,6 +34,8 @@ class DeviceKind:
     gate_top_nm: int     # bottom of the upper gate contact metal, less w
     height_extra_nm: int  # outline height less w
     width_extra_nm: int  # outline width less nf * pitch
+    options: tuple = ()   # generator parameters besides the defaults, (key, value)
+    top_gate: bool = True
 
 
 # Offsets of the generator's drawing (guard 0) from the placement point, read off the GDS
@@ -43,6 +45,9 @@ DEVICES = {
                                  30, 440, 310, 50, 600, 880, 290),
     "pfet_g5v0d10v5": DeviceKind("sky130::sky130_fd_pr__pfet_g5v0d10v5", 420, 500,
                                  210, 500, 490, 65, 705, 1000, 650),
+    # Gate contacts below the channel only, which saves 0.275 um of height a row in dense arrays.
+    "nfet_g5v0d10v5_bottom": DeviceKind("sky130::sky130_fd_pr__nfet_g5v0d10v5", 420, 500,
+                                        30, 440, 310, 50, 0, 605, 290, (("topc", 0),), False),
 }
 
 STRIP_NM = 230     # width of a source/drain metal strip
@@ -149,10 +154,10 @@ class Device:
         x0 = self.x + self.spec.gate_x_nm + k * self.pitch
         if side == "bottom":
             y0 = self.y + self.spec.gate_bottom_nm
-        elif side == "top":
+        elif side == "top" and self.spec.top_gate:
             y0 = self.y + self.w + self.spec.gate_top_nm
         else:
-            raise LayoutError(f"gate side must be bottom or top, not {side!r}")
+            raise LayoutError(f"gate side must be bottom or top (where {self.kind} has contacts), not {side!r}")
         return Rect(x0, y0, x0 + self.l - GATE_CUT_NM, y0 + STRIP_NM)
 
     @property
@@ -198,6 +203,7 @@ class Cell:
             f"dict set p l {l_nm / 1000}",
             f"dict set p nf {nf}",
             "dict set p guard 0",
+            *(f"dict set p {key} {value}" for key, value in DEVICES[kind].options),
             f"magic::gencell {DEVICES[kind].generator} {name} {{*}}$p",
         ]
         return device

@@ -1,0 +1,109 @@
+Current-unit array (unit_array)
+===============================
+
+``liroot.layout.unit_array.draw`` places equal long-channel nfet_g5v0d10v5
+current units for the offset DAC. A unit is a series stack of devices of the
+same W and L, because the kit's models stop at L = 20.2 um. We draw a stack as
+one generator device with one finger a device: the strips between the fingers
+carry no metal, so each is the shared drain and source of two neighbours and
+Magic extracts the fingers as devices in series. The first strip is the
+source, on VSS, and the last is the unit's own drain. Every gate is on the
+common gate G.
+
+The units fill a grid of rows and columns, and every row has a one-finger
+dummy of the same W and L at each end. For a long channel the edge effects
+reach only the nearest finger, so a one-finger dummy gives the end units the
+same neighbourhood as the inner ones at a fifth of the area. Dummies have
+their gate and strips on VSS, so LVS drops them as shorted devices. When the
+units do not fill the grid, the empty slot holds a spare unit, tied off like a
+dummy, which must be the last slot of its row.
+
+The units are numbered in the order the DAC's code turns them on (``U_0``
+first). They are handed out in pairs of slots that are point symmetric about
+the array's centre, nearest the centre first, and consecutive pairs start on
+opposite halves. A linear gradient in any direction therefore cancels after
+every even number of units, and after an odd number the error is that of the
+last unit alone. With an odd count the last unit takes the left slot of the
+outermost pair and the spare takes the right one. For three units in a row of
+four slots, at -1.5, -0.5, +0.5 and +1.5 pitches from the centre, the order is
+-0.5, +0.5, -1.5 and the spare sits at +1.5, so a gradient of g a pitch gives
+errors of -0.5 g, 0 and -1.5 g for the codes 1 to 3.
+
+The devices are drawn with gate contacts below the channel only (the
+generator's ``topc 0``), which takes 0.275 um off every row. Metal 1 joins the
+lower gate contacts of a row's units into a gate bar, and a metal 1 riser in
+the gap after the left dummy carries it up to a via stack at the strips'
+height. A metal 3 vertical over that gap joins the rows and is the pin G.
+Every source strip has a via and a metal 2 jog up to the row's rail track,
+which runs just above the drain vias and ends on the right side of the
+substrate ring. A metal 3 vertical over that side is the pin VSS. Each drain
+strip has a via stack to a metal 3 pad, the unit's pin (D0 for ``U_0``), where
+the DAC's cascode and switch will connect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Parameter
+     - Example
+     - Meaning
+   * - ``cell``, ``x``, ``y``
+     - cell, 0, 0
+     - the Magic cell drawn into, and the outline's lower left corner (um)
+   * - ``count``
+     - 31
+     - number of units
+   * - ``w``, ``l``
+     - 0.5, 19
+     - size of one device of the stack (um); W at least 0.5 um, which the rail
+       track between the rows needs
+   * - ``series``
+     - 5
+     - devices in series in one unit
+   * - ``rows``, ``columns``
+     - 8, 4
+     - the grid, an even number of slots in at least one direction (a centre
+       slot has no partner)
+   * - ``ring``
+     - True
+     - False when the caller draws one ring around this and other arrays
+
+The function returns the outline, the ring's centre line, the slots and the
+pins. ``liroot.layout.unit_array.netlist`` writes the schematic with the same
+parameters, each unit as its series devices with internal nodes ``UK_J``. A
+bad parameter raises ``LayoutError`` before Magic runs, for example a centre
+slot, a spare that would fall inside a row, or more units than slots.
+
+The sample cell unit_array_31 holds the offset DAC's 31 units of 5 x 0.5/19
+(the size chosen in the mismatch run of the DAC unit) in 8 rows of 4, with 16
+dummies and one spare. Its ports are D0 to D30, G and VSS. It takes
+5,525 um2, against about 5,000 um2 that the area budget planned for units of
+4 x 0.5/19, and it is 430.7 um wide and 12.8 um high. The check reads the GDS
+and confirms:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Passes when
+   * - Units
+     - exactly the expected numbers of units, dummies (two a row) and spares,
+       the units numbered from ``U_0`` without a gap
+   * - Channels
+     - every poly-over-diffusion region is W by L, as many under a unit or a
+       spare as the stack has devices, and one under a dummy
+   * - Dummies
+     - every row starts and ends with a dummy, and no dummy sits inside a row
+   * - Drain pins
+     - the label of every unit's pin (D5 for ``U_5``) lies over the last tenth
+       of that unit, where its drain strip is, so the pins follow the order
+   * - Order
+     - for every even k, the centroid of ``U_0`` to ``U_k-1`` is within
+       0.05 um of the centre of the slots, in x and in y
+
+``python3 -m liroot.layout.check build --cell unit_array_31`` prints the
+centroid of every partial sum. A missing or unreadable GDS, a missing cell, a
+layout without units and an unreadable expectation fail.
+
+.. image:: ../../build/pictures/unit_array_31.png
