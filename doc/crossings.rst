@@ -221,3 +221,92 @@ signoff/sqrt_extractor.toml dc --corner CORNER --at temp=T --samples 0``.
      - 0.309
      - 15.7
      - 13.33
+
+Follower loop
+=============
+
+Bench ``stability`` on the extracted ``sqrt_extractor``, row ``phase_margin``
+(at least 60 degrees), with the same crossings as the ``dc`` bench above and
+the same note on R's temperature coefficient. Every case holds. The figures
+come from ``signoff sim signoff/sqrt_extractor.toml stability --corner CORNER
+--at temp=T --samples 0``, and the two passive crossings from the same
+configuration with two added corners, which is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - phase_margin_deg
+     - unity_gain_hz (least)
+   * - ss_4v5
+     - -40 C
+     - 81.2
+     - 4.25 MHz
+   * - ss_5v5
+     - -40 C
+     - 82.2
+     - 4.23 MHz
+   * - tt
+     - -40 C
+     - 76.8
+     - 4.75 MHz
+   * - tt
+     - 125 C
+     - 68.1
+     - 2.83 MHz
+   * - ff_4v5
+     - 125 C
+     - 63.0
+     - 3.23 MHz
+   * - ff_5v5
+     - 125 C
+     - 63.7
+     - 3.15 MHz
+   * - ss, 4.5 V, low R and C
+     - 27 C
+     - 66.8
+     - 4.12 MHz
+   * - ff, 5.5 V, high R and C
+     - 27 C
+     - 77.9
+     - 3.36 MHz
+
+The margin is least at ff and 125 C, 3 degrees above the limit, so the
+crossings are where the follower's compensation has the least room.
+
+5 V logic
+=========
+
+Bench ``tran_GATE`` on each extracted logic sample cell, rows ``GATE_truth``
+(no wrong output). The gates have no resistors or capacitors, so only
+temperature crosses the corners: ss at -40 C and 4.5 V and 5.5 V, tt at -40 C
+and 125 C, and ff at 125 C and both supplies. Every gate gives every output
+right in every case (``signoff sim signoff/sqrt_extractor.toml tran_GATE
+--corner CORNER --at temp=T --samples 0``). The worst delay of each gate is
+at tt and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - truth_errors
+     - delay_ns over the six cases
+   * - inv
+     - 0
+     - 0.136 to 0.170
+   * - nand2
+     - 0
+     - 0.161 to 0.191
+   * - nor2
+     - 0
+     - 0.211 to 0.269
+   * - aoi21
+     - 0
+     - 0.248 to 0.319
+   * - tgate
+     - 0
+     - 0.067 to 0.088
+   * - dff (clock to Q)
+     - 0
+     - 0.706 to 0.926
