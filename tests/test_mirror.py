@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gdsedit import edit
 
 from liroot.build import write_cell
 from liroot.layout import mirror
@@ -25,18 +26,6 @@ def built(tmp_path_factory):
 
 def manifest(built, name):
     return json.loads((built / "gds" / f"{name}.json").read_text())
-
-
-def edit(built, tmp_path, name, change):
-    """Copy of a built sample with change(layout, instances by name) applied."""
-    layout = db.Layout()
-    layout.read(str(built / "gds" / f"{name}.gds"))
-    top = layout.cell(name)
-    instances = {instance.property(INSTANCE_NAME): instance for instance in top.each_inst()}
-    change(layout, instances)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return str(path)
 
 
 def problems_of(built, tmp_path, name, change):

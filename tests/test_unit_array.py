@@ -2,11 +2,11 @@ import json
 
 import klayout.db as db
 import pytest
+from gdsedit import edit
 
 from liroot.build import write_cell
 from liroot.layout import unit_array
 from liroot.layout.magic import Cell, LayoutError
-from liroot.layout.units import INSTANCE_NAME
 
 NAME = "unit_array_31"
 
@@ -23,19 +23,8 @@ def expected(built):
     return json.loads((built / "gds" / f"{NAME}.json").read_text())["checks"]["unit_array"]
 
 
-def edit(built, tmp_path, change):
-    layout = db.Layout()
-    layout.read(str(built / "gds" / f"{NAME}.gds"))
-    top = layout.cell(NAME)
-    instances = {instance.property(INSTANCE_NAME): instance for instance in top.each_inst()}
-    change(layout, instances)
-    path = tmp_path / f"{NAME}.gds"
-    layout.write(str(path))
-    return str(path)
-
-
 def problems_of(built, tmp_path, change, expectation=None):
-    path = edit(built, tmp_path, change)
+    path = edit(built, tmp_path, NAME, change)
     return unit_array.check_layout(path, NAME, expectation or expected(built))
 
 
