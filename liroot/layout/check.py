@@ -1,15 +1,4 @@
-"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR] [--cell CELL].
-
-Every GDS under BUILD_DIR/gds is a built cell, and its manifest (CELL.json beside it, written by
-liroot.build) says what to check. Every cell's guard rings are checked, closed and tied to their
-nets, and each primitive named in the manifest's checks runs its own check on the GDS. The
-figures each check reads (centroids, strip lengths) are printed with --cell.
-
-A cell fails, and the command exits 1, when any check finds a problem or when what the check
-needs is missing or garbled: a GDS with no manifest, a manifest with no GDS, a manifest that is
-not JSON or lacks a key, a manifest that names a check module liroot.layout does not have. No
-built cells at all, or a --cell that matches no built cell, is an error too.
-"""
+"""Layout checks on every built cell: python3 -m liroot.layout.check [BUILD_DIR] [--cell CELL]."""
 
 import argparse
 import fnmatch
