@@ -35,7 +35,7 @@ Iref REFSUPPLY IREF {{iref}}
 Viq IQBIAS IQ 0
 Vi5 I5 VSS 3.0
 Vout IOUT VSS 3.0
-Vsense ISENSE VSS 1.5
+Vsense ISENSE VSS {vsense}
 Iin IIN VSS {start}
 
 .dc Iin {start} {stop} {step}
@@ -103,7 +103,7 @@ def write_deck(folder, header, netlist, devices, name="biased_core"):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(header=Path(header).resolve(), quadratic=QUADRATIC, core=CORE,
                                 netlist=Path(netlist).resolve(), start=sqcore.START, stop=sqcore.STOP,
-                                step=sqcore.STEP, saves=" ".join(probes(devices) + body_probes(devices)),
+                                step=sqcore.STEP, vsense=sqcore.VSENSE, saves=" ".join(probes(devices) + body_probes(devices)),
                                 table=f"{name}_sweep.txt"))
     return deck
 

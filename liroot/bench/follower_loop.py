@@ -8,13 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from liroot import measure
+from liroot.bench import sqcore
 from liroot.bench.ngspice import SimulationError, simulate
 
 TOP = "sqrt_extractor"
 PORTS = ["VIN", "IOUT", "IREF", "ISENSE", "VDD", "VSS"]
 V_IOUT = 3.0
-# the modulator's sense input is not built yet; the bench holds ISENSE where a mirror input would sit
-V_ISENSE = 1.5
+# the modulator's sense input is not built yet; the benches hold ISENSE where a mirror input would sit
+V_ISENSE = sqcore.VSENSE
 FREQUENCIES = (1, 1e9, 40)   # start, stop, points a decade
 
 
