@@ -1,5 +1,5 @@
-"""Offset DAC: 31 unary units that sink from IOUT through their switches and one cascode, the DAC's diode
-of 17 units in the same array, and the row-and-column decoder of TOS[4:0].
+"""Offset DAC: 31 unary units that sink from IOUT through their switches and one cascode, and the DAC's
+diode of 17 units in the same array. The switches' gates are the lines of tos_decoder.
 
 The diode GD is fed by the trims' reference (lsb_ref), so a unit carries IREF / 102 = 0.09804 uA. The
 cascode's gate is the reference's IREF node (VCD), which holds the shared node S near 2 V.
@@ -13,7 +13,8 @@ NAME = "offset_dac"
 TOS = tos_decoder.TOS
 CODES = tos_decoder.CODES
 UNITS = CODES - 1
-PORTS = TOS + ["GD", "VCD", "IOUT", "VDD", "VSS"]
+LINES = ["FULL0", "TOS4", "FULL2", "COL0", "COL1", "COL2", "TOS2", "COL4", "COL5", "COL6"]
+PORTS = LINES + ["GD", "VCD", "IOUT", "VSS"]
 GENERATOR = "liroot/cells/offset_dac.py"
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -62,6 +63,4 @@ def netlist():
         for name, drain, gate, source in switches(k):
             lines.append(f"{name} {drain} {gate} {source} VSS {NFET} w={SWITCH[0]:g} l={SWITCH[1]:g}")
     lines.append(f"XCD IOUT VCD S VSS {NFET} w={CASCODE[0]:g} l={CASCODE[1]:g}")
-    lines.append("* decoder")
-    lines.append(f"Xdecoder {' '.join(tos_decoder.PORTS)} tos_decoder")
     return subckt(NAME, PORTS, lines, GENERATOR)
