@@ -130,7 +130,11 @@ def test_deck_holds_the_bench(tmp_path, monkeypatch):
     monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
     deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc",
                                 [(0.1, 3.0), (2.5, 3.5)]).read_text()
-    assert "Xdut VIN IOUT IREF ISENSE VDD VSS sqrt_extractor" in deck
+    assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
+            "sqrt_extractor") in deck
+    # offset code 16 and gain code 8: every trim pin on a rail
+    assert "Vtos4 TOS4 VDD 0\nVtgain0 TGAIN0 VSS 0" in deck
+    assert "Vtgain3 TGAIN3 VDD 0" in deck and deck.count("VSS 0\n") >= 7
     assert "alter vin dc = 2.5\nalter vout dc = 3.5\nop" in deck
     assert "let node_a = v(xdut.xfollower_a)" in deck
     assert "Iref VDD IREF {iref}" in deck

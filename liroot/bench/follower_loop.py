@@ -12,7 +12,13 @@ from liroot.bench import sqcore
 from liroot.bench.ngspice import SimulationError, simulate
 
 TOP = "sqrt_extractor"
-PORTS = ["VIN", "IOUT", "IREF", "ISENSE", "VDD", "VSS"]
+TOS_BITS, TGAIN_BITS = 5, 4
+TOS = [f"TOS{bit}" for bit in range(TOS_BITS)]
+TGAIN = [f"TGAIN{bit}" for bit in range(TGAIN_BITS)]
+PORTS = ["VIN", "IOUT", "IREF", "ISENSE"] + TOS + TGAIN + ["VDD", "VSS"]
+# untrimmed benches: the middle offset code and the gain code nearest I4 = 20 uA at tt
+TOS_CODE = 16
+TGAIN_CODE = 8
 V_IOUT = 3.0
 # the modulator's sense input is not built yet; the benches hold ISENSE where a mirror input would sit
 V_ISENSE = sqcore.VSENSE
@@ -56,12 +62,29 @@ Vin VIN 0 dc {vin} ac {vin_ac}
 Vout IOUT VSS {v_iout}
 Vsense ISENSE VSS {v_isense}
 Iref VDD IREF {{iref}}
+{codes}
 """
 
 
-def fixture(top, vin, vin_ac=0, vdd_ac=0):
+def code_bits(code, bits, name):
+    """The bits of a trim code, least significant first, or an error for a code out of range."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** bits:
+        raise SimulationError(f"{name} code {code!r} is outside 0 to {2 ** bits - 1}")
+    return [code >> bit & 1 for bit in range(bits)]
+
+
+def code_pins(tos=TOS_CODE, tgain=TGAIN_CODE):
+    """A 0 V source from every trim pin to VDD or VSS, so that no code pin floats."""
+    lines = []
+    for pins, code, name in ((TOS, tos, "offset"), (TGAIN, tgain, "gain")):
+        for pin, bit in zip(pins, code_bits(code, len(pins), name)):
+            lines.append(f"V{pin.lower()} {pin} {'VDD' if bit else 'VSS'} 0")
+    return "\n".join(lines)
+
+
+def fixture(top, vin, vin_ac=0, vdd_ac=0, codes=None):
     return FIXTURE.format(ports=" ".join(PORTS), top=top, vin=vin, vin_ac=vin_ac, vdd_ac=vdd_ac,
-                          v_iout=V_IOUT, v_isense=V_ISENSE)
+                          v_iout=V_IOUT, v_isense=V_ISENSE, codes=code_pins() if codes is None else codes)
 
 
 def sweep_command():

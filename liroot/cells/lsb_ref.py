@@ -19,7 +19,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 IREF = 10e-6
 # elements as (w, l, devices in series); the chain's mismatch run chose them (doc/trims.rst)
-ELEMENT_N = (2, 20, 2)
+ELEMENT_N = (2, 20, 3)
 ELEMENT_P = (6, 16, 3)
 D1_ELEMENTS = 6
 COPIES = {"NX": 1, "NBF": 1, "NGF": 2}   # D1 elements of the LSB feed, the bias feed and the gain feed

@@ -5,7 +5,7 @@ The diode GD is fed by the trims' reference (lsb_ref), so a unit carries IREF / 
 cascode's gate is the reference's IREF node (VCD), which holds the shared node S near 2 V.
 """
 
-from liroot.cells import tos_decoder
+from liroot.cells import lsb_ref, tos_decoder
 from liroot.layout import unit_array
 from liroot.layout.magic import subckt
 
@@ -22,6 +22,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT = (0.5, 19, 5)        # sized by the unit's mismatch run (characterisation/dac_unit.toml)
 DIODE_UNITS = 17
 CASCODE = (4, 4)
+LSB_PER_IREF = lsb_ref.COPIES["NX"] / lsb_ref.D1_ELEMENTS / DIODE_UNITS
 SWITCH = (0.42, 0.5)
 
 
