@@ -102,6 +102,11 @@ and confirms:
      - for every even k, the centroid of ``U_0`` to ``U_k-1`` is within
        0.05 um of the centre of the slots, in x and in y
 
+A block that wires the drains inside itself (``lsb_ref``) has no D labels,
+and gives ``pins`` false in the expectation, which leaves the drain pin item
+out. Any value of ``pins`` other than true or false is an unreadable
+expectation.
+
 ``python3 -m liroot.layout.check build --cell unit_array_31`` prints the
 centroid of every partial sum. A missing or unreadable GDS, a missing cell, a
 layout without units and an unreadable expectation fail.

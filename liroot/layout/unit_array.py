@@ -301,6 +301,10 @@ def _expectation(expected):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise ValueError(f"{key} must be a positive number, not {value!r}")
         values[key] = float(value)
+    # a block that wires the drains inside itself has no drain pins to look for
+    values["pins"] = expected.get("pins", True)
+    if not isinstance(values["pins"], bool):
+        raise ValueError(f"pins must be true or false, not {values['pins']!r}")
     return values
 
 
@@ -382,7 +386,7 @@ def inspect(gds_path, cell_name, expected):
             if shape.is_text():
                 point = shape.text_dpos if hasattr(shape, "text_dpos") else shape.text_pos.to_dtype(layout.dbu)
                 texts.setdefault(shape.text_string, []).append((point.x, point.y))
-    for unit in found[UNIT]:
+    for unit in found[UNIT] if values["pins"] else []:
         pin = f"D{unit.index}"
         x0, y0, x1, y1 = unit.box
         places = texts.get(pin, [])
