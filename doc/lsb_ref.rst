@@ -1,0 +1,125 @@
+==================
+Trims' reference
+==================
+
+``lsb_ref`` turns IREF into the currents the trims need: the offset DAC's LSB,
+the bias block's input and the gain DAC's feed. IREF flows into DC (nfet 4/4)
+stacked over the reference diode D1, six elements in parallel. An element is
+two nfets of 2/20 in series (``ELEMENT_N``), and NX, NBF and NGF are copies of
+one, one and two elements on D1's gate G1, so each element carries IREF / 6.
+The IREF node is the gate of the offset DAC's cascode.
+
+NX feeds the pfet diode PD, with PC stacked on it as a second diode, and PO
+copies PD 1:1 under the cascode CP into GD, the offset DAC's diode of 17 units.
+One DAC unit then carries IREF / 6 / 17 = 0.09804 uA from unit ratios alone.
+PD and PO are three pfets of 6/16 in series each (``ELEMENT_P``), and their
+match sets the LSB. PC has its body on its own source PDG and CP on PO, so
+each sits in an n-well of its own. NBF feeds the bias feed, a pfet diode XPBD
+of 2/8 with six outputs XPBO into IB (10 uA), and NGF sinks IREF / 3 from IG.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IREF
+     - 10 uA pushed in from the chip's bias generator, the drain and gate of DC
+   * - GD
+     - the LSB feed, IREF / 6 sourced by CP into the offset DAC's diode
+   * - IB
+     - 10 uA sourced into the bias block's IREF
+   * - IG
+     - IREF / 3 sunk from the gain DAC's diode
+   * - VDD, VSS
+     - supply
+
+Layout
+======
+
+The ten nfet elements form one array of the current-unit primitive
+(``unit_array.draw`` with ten units of 2 x 2/20 in ten rows of one), 85.2 by
+30.0 um with its share of the ring. The wells of CP (bottom) and PC (top)
+stand right of it, each with its n-tap ring as the body tie to the source
+strip. Over the array a tap bar crosses the block's substrate ring, so every
+nfet is within 15 um of a p-tap, and above the bar one n-well on VDD holds PD
+and PO, the bias feed and their ring. DC sits in the substrate in the corner
+over the wells.
+
+The array numbers its units in the switching order of the primitive, which
+hands out pairs of rows that are point symmetric about the centre, nearest
+first. We give whole pairs to D1, so its centroid is the array's centre
+exactly, and give NX and NBF the two middle rows. NX sits one half row
+(1.40 um) below the centre. ``lsb_ref.UNIT_ELEMENTS`` holds the order.
+
+.. list-table:: Array rows, bottom first
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Element
+     - Drain
+   * - 0, 9
+     - U_8, U_9
+     - NGF
+     - IG
+   * - 1, 2, 3
+     - U_7, U_4, U_3
+     - D1
+     - G1
+   * - 4
+     - U_0
+     - NX
+     - PCG
+   * - 5
+     - U_1
+     - NBF
+     - PBG
+   * - 6, 7, 8
+     - U_2, U_5, U_6
+     - D1
+     - G1
+
+PD and PO are drawn device by device in two rows of three, PD PO PD under
+PO PD PO. Both stacks run from VDD on the left to their drains on the right,
+so they change rows at every column boundary in opposite directions, and the
+two links of a boundary cross (one on metal 2, one on metal 3). Six devices
+cannot share a centroid in two rows of three: the two centroids have the same
+x, and PD's is a third of a row (2.43 um) below PO's. A metal 1 plate over
+the facing gate contacts of both rows joins every gate on PDG. The bias feed
+stands right of the pair in three rows (diode and two outputs, then two and
+two), with its gate bars joined on a metal 1 riser over the diode's drain.
+
+The array's drain pads are wired outside the primitive. D1's six pads join on
+a metal 4 spine that reaches the array's gate pin G. The other pads leave on
+metal 3 stubs to the right, over the right dummies, and turn to metal 4: NGF
+down to IG, NX between the wells to PC's drain and CP's gate, NBF up to the
+bias feed, and G1 from row 8 up to DC's source. PDG and PO run on metal 3
+along the bottom of the VDD well to the wells. Every port is on metal 3 or
+metal 4 at an edge: IREF, IB and VDD at the top, GD on the right, IG and VSS at
+the bottom.
+
+The block measures 93.46 by 47.88 um, 4,475 um2, over the ring's outer edge.
+Signoff's ``lsb_ref.area_um2`` is 4,541.5 um2, because the ring's HV marker
+reaches 0.235 um further. That is about 18 % over the 3,800 um2 (95 by 40 um) we
+aimed for, and 11 um taller than the 37 um free region of the extractor it is
+meant for. The pfets decide it: the six devices of PD and PO are 16.94 by
+7.00 um each and fit the width only in two rows of three, so the VDD band,
+the tap bar and the top of the ring take 19 um over the array's 28.9 um.
+Half of the array is end dummies (one 2/20 finger at each end of every row).
+
+.. image:: ../build/pictures/lsb_ref.png
+
+Checks
+======
+
+The manifest carries the unit-array check with ``pins`` false, since the
+drains are wired inside the block and carry no D labels. It still counts the
+units, dummies and channels and checks the switching order, and the first
+eight units (NX, NBF and D1) and the whole array are centred. The ring check
+finds four closed rings: the substrate ring with its tap bar on VSS, the VDD
+ring, and the rings of PC and CP as body ties to their source strips. The
+unit tests check D1's and NGF's centroids on the array's centre and NX's
+offset in the built GDS, and the PD and PO centroids of the drawing.
+
+``signoff run signoff/sqrt_extractor.toml --only drc,lvs,pex`` passes on every
+library cell with ``lsb_ref`` among them, and ``make check-layout`` passes.
