@@ -83,9 +83,11 @@ def main():
     means = [results[f"tt_sample_{seed}"]["mean_ua"] for seed in range(1, SAMPLES + 1)]
     largest = [results[f"tt_sample_{seed}"]["largest_ua"] for seed in range(1, SAMPLES + 1)]
     misses = sum(1 for mean, top in zip(means, largest) if top > STEP_MAX or mean * 15.5 < RANGE_MIN)
+    least_seed = 1 + means.index(min(means))
     lines += ["[samples]", f"count = {SAMPLES}", f"mean_ua = {statistics.mean(means):.5f}",
               f"sigma_pct = {statistics.stdev(means) / statistics.mean(means) * 100:.3f}",
-              f"least_mean_ua = {min(means):.5f}", f"least_range_ua = {min(means) * 15.5:.4f}",
+              f"least_mean_ua = {min(means):.5f}", f"least_mean_seed = {least_seed}",
+              f"least_range_ua = {min(means) * 15.5:.4f}",
               f"largest_unit_ua = {max(largest):.5f}", f"misses = {misses}", ""]
     (HERE / "lsb_chain.toml").write_text("\n".join(lines))
     print("\n".join(lines))
