@@ -504,3 +504,80 @@ here, except where a run is named.
        ``supply``), and the core's own hand sum grows by 4.92 uA.
      - The locked row ``supply_current``, ``core_supply``, and the
        modulator's zero-input cases under ``open:cell:dsm1``
+
+The trims
+=========
+
+Findings 13, 16 and 18 of the plan's second review concern the offset DAC.
+Their failing cases are from the plan, not reproduced here. The last three rows
+were found while the trims were designed, each with the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A pfet offset unit cannot reach 0.5 %.
+     - A 100 um2 pfet unit reached 0.63 % at VSG 1.43 V, and the 0.43 % unit
+       needs VSG 1.9 V, which a pfet source into IOUT at 3.0 V cannot have
+       from 4.5 V with a cascode and a switch.
+     - high
+     - NMOS units of 5 x 0.5/19 that sink from IOUT, sized by a 400-unit run
+       to 0.39 to 0.43 % (Offset DAC unit sizing), and I5 carries a fixed
+       15.5 LSB.
+     - ``offset_trim_step_mc`` and ``offset_trim_range_mc``; the unit's run
+       in ``characterisation/dac_unit.toml`` and its test
+   * - One NAND2 or NOR2 a unit cannot decode rows and columns.
+     - Unit (1,0) must be off at code 5 and on at code 12, while its column
+       line is on at both.
+     - medium
+     - Three nfet switches in each unit's current path: its row full, in
+       parallel with the row above full in series with its column line
+       (Trims, section Offset DAC).
+     - The trim bench at every code (``offset_least_step`` and its samples
+       row catch a lost or doubled unit), and a test of the decoder and
+       switches at all 32 codes
+   * - The offset DAC needed 71 to 80 % packing in 7,000 um2.
+     - 31 units of 4 x 0.5/19 with dummies take about 4,500 um2 as the
+       generator draws them, before decoder, cascodes and wiring.
+     - medium
+     - Budget 9,000 um2, total 36,000 um2. The chosen unit is 5 x 0.5/19 and
+       the DAC's diode of 17 units shares the array, so the array alone is
+       larger (Trims, section Results).
+     - The blocks' printed areas and the locked ``area`` row
+   * - The bias block's input mirror is too coarse for the LSB.
+     - Its eight units of 4/3 at 1.25 uA run near weak inversion. Their mean
+       alone moves by about 0.7 % (one sigma, from the kit's 8.2 mV.um over
+       12 um2 at a gm/ID near 8, an estimate), against a sigma of at most
+       0.4 % that the 3 % window leaves the chain over 40 samples.
+     - high
+     - IREF flows into a reference diode of its own in ``lsb_ref``, and the
+       bias block takes a 10 uA copy. The chain's run gives a sigma of
+       0.307 % (``python3 characterisation/lsb_chain.py``).
+     - ``offset_trim_step_mc``, ``offset_trim_range_mc``, and the chain's
+       table with its test
+   * - A series stack is not a long device in the kit's models.
+     - A reference diode of 20 single 0.5/19 nfets and one pair against
+       5-device units gave units 10 % under IREF / 102.5 at tt and moved by
+       3 % over the corners (a study deck, not kept).
+     - high
+     - Every ratio of the chain is a count of equal elements, and the DAC's
+       diode is 17 DAC units in the DAC's array.
+     - ``lsb_chain_error`` at the corners, and the chain's table
+   * - Every solution of the extractor under the kit's start-up begins with
+       gmin stepping.
+     - With ``ngbehavior=hsa`` a DC sweep of the 32 codes took 32 s against
+       7.6 s without it, and the log holds an error line for each rejected
+       Newton step whose res_xhigh_po body expression overflowed, which the
+       bench's error scan took as a failed run.
+     - low
+     - The trim bench sweeps the codes with DC analysis, skips the gain
+       sweeps in mismatch samples, and passes that one message when it
+       names the resistor's body source. Node A must still follow vin at
+       every code.
+     - ``tests/test_trim_bench.py`` (the message alone, the message on
+       another source, and with another error)
