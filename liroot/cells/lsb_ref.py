@@ -28,7 +28,7 @@ COPIES = {"NX": 1, "NBF": 1, "NGF": 2}   # D1 elements of the LSB feed, the bias
 COPY_DRAINS = {"NX": "PCG", "NBF": "PBG", "NGF": "IG"}
 STACKED = (4, 4)           # DC over D1
 PFET_CASCODE = (8, 4)      # PC over PD and CP over PO, each in its own n-well with its body on its source
-BIAS_MIRROR = (2, 8)       # the bias feed's pfet mirror: one diode and BIAS_OUTPUTS outputs
+BIAS_MIRROR = (2, 4)       # the bias feed's pfet mirror: one diode and BIAS_OUTPUTS outputs
 BIAS_OUTPUTS = 6
 
 
@@ -92,14 +92,15 @@ BAR_CLEAR = 400         # top of the array's outline to the tap bar's centre lin
 WELL_CLEAR = 390        # the array's rail to the wells' rings, clear of its via pads on metal 1
 ROW_GAP = 300
 BIAS_GAP = 1000         # between the pair and the bias feed
+DC_CLEAR = 1400         # VDD well's edge to DC's diffusion
 STACK = 320
 WIRE = 400              # metal 3 and metal 4
 STRAP = 300             # metal 1 from a ring to a strip
 PAD_STEP = 1200         # between the two links' pads on one strip
 HORIZONTAL_PITCH = 1200
-IG_COLUMN = 2000        # the IG vertical right of the drain pads
-PCG_TURN = 1130         # the PCG stub's turn to metal 4, left of the array's rail
-G1_TURN = 2660          # G1's turn up to DC, left of the array's rail
+IG_COLUMN = 900         # the IG vertical right of the drain pads
+PCG_TURN = 2000         # the PCG stub's turn to metal 4, right of the drain pads
+G1_TURN = -900          # G1's turn up to DC, left of the drain pads
 GATE_LANDING = 2290     # CP's gate via, in from the left end of its top contact, right of PO's vertical
 PO_JOG = 1455           # PO's vertical right of CP's source strip
 
@@ -246,7 +247,6 @@ def _draw(cell, x, y):
     if pc_ring.y1 + TAP_SPACE > bar_y:
         raise LayoutError("the wells of PC and CP do not fit beside the array")
     _diode_tie(cell, pc)
-    outer_x1 = pc_ring.x1 + TAP_SPACE
 
     # the VDD well over the array: PD and PO, then the bias feed
     vdd_ring_y0 = bar_y + TAP_SPACE
@@ -260,14 +260,16 @@ def _draw(cell, x, y):
     vdd_ring = Rect(outer_x0 + TAP_SPACE, vdd_ring_y0, bias_right + guard.RING_GAP, pair_top + guard.RING_GAP)
     guard.nwell_ring(cell, vdd_ring, "VDD")
     outer_y1 = vdd_ring.y1 + TAP_SPACE
+
+    # DC in the free corner over the wells, clear of the VDD well
+    dc_y = pair_top - _size(NFET_KIND, *STACKED)[1]
+    dc_x = _snap(max(well_x, vdd_ring.x1 + guard.TAP_HALF + guard.NWELL_OVER_TAP + DC_CLEAR))
+    dc = cell.device("DC", NFET_KIND, dc_x / 1000, dc_y / 1000, *STACKED)
+    _diode_tie(cell, dc)
+    outer_x1 = max(pc_ring.x1 + TAP_SPACE, dc.outline.x1 + guard.RING_GAP)
     outer = Rect(outer_x0, outer_y0, outer_x1, outer_y1)
     guard.substrate_ring(cell, outer, "VSS", bars=(bar_y,))
     outline = outer.grow(guard.TAP_HALF)
-
-    # DC in the free corner over the wells
-    dc_y = pair_top - _size(NFET_KIND, *STACKED)[1]
-    dc = cell.device("DC", NFET_KIND, well_x / 1000, dc_y / 1000, *STACKED)
-    _diode_tie(cell, dc)
     pins = {}
 
     # G1: D1's drains on a metal 4 spine, across to G and up to DC's source
@@ -282,7 +284,7 @@ def _draw(cell, x, y):
     link_y = _mid(pads[rows[1]])[1]
     _stack(cell, gate_x, link_y, "m3", "m4")
     _line(cell, "m4", [(drain_x, link_y), (gate_x, link_y)])
-    g1_x = rail_x - G1_TURN
+    g1_x = drain_x + G1_TURN
     dc_source = _mid(dc.sd(0))
     _line(cell, "m3", [(drain_x, high_y), (g1_x, high_y)])
     _stack(cell, g1_x, high_y, "m3", "m4")
@@ -307,7 +309,7 @@ def _draw(cell, x, y):
     # PCG: NX's drain to the gap between the wells, then to PC's drain and CP's gate
     nx = UNIT_ELEMENTS.index("NX")
     nx_y = _mid(pads[nx])[1]
-    turn_x = rail_x - PCG_TURN
+    turn_x = drain_x + PCG_TURN
     pc_drain = _mid(pc.sd(1))
     pc_level = _snap(pc.sd(1).y0 + 900)
     _line(cell, "m3", [(drain_x, nx_y), (turn_x, nx_y)])
@@ -323,10 +325,12 @@ def _draw(cell, x, y):
     nbf = UNIT_ELEMENTS.index("NBF")
     nbf_y = _mid(pads[nbf])[1]
     pbg = (_mid(riser)[0], _snap(_mid(riser)[1]))
-    _line(cell, "m3", [(drain_x, nbf_y), (pbg[0], nbf_y)])
-    _stack(cell, pbg[0], nbf_y, "m3", "m4")
+    # the riser stands over the array's rail, so the stub turns up before it
+    pbg_turn = drain_x + PCG_TURN
+    _line(cell, "m3", [(drain_x, nbf_y), (pbg_turn, nbf_y)])
+    _stack(cell, pbg_turn, nbf_y, "m3", "m4")
     _stack(cell, *pbg, "m1", "m4")
-    _line(cell, "m4", [(pbg[0], nbf_y), pbg])
+    _line(cell, "m4", [(pbg_turn, nbf_y), (pbg_turn, pbg[1]), pbg])
 
     # PDG and PO: the pair's drains along the bottom of the VDD well and down to the wells
     pdg_y = _snap(pair_y + 1500)
