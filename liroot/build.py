@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from liroot import sizing
-from liroot.cells import bias, follower, quadratic_cell, sqrt_core, sqrt_extractor
+from liroot.cells import bias, follower, quadratic_cell, sqrt_core, sqrt_extractor, tos_decoder
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES (its test cells), check_layout and inspect
@@ -32,6 +32,8 @@ def block_cells():
     yield cell, Sample(bias.netlist(), checks)
     cell, checks = sqrt_extractor.draw()
     yield cell, Sample(sqrt_extractor.netlist(), checks)
+    cell, block = tos_decoder.draw()
+    yield cell, Sample(tos_decoder.netlist(), block.checks)
 
 
 def write_cell(build, cell, sample):

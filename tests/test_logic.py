@@ -244,3 +244,161 @@ def test_schematics_compute_their_function(kind, function):
     for code in range(2 ** len(names)):
         values = {name: (code >> k) & 1 for k, name in enumerate(names)}
         assert truth(kind, values) == function(*values.values()), values
+
+
+# gates in rows under one n-well
+
+def nand2(name, a, b, y):
+    return ("nand2", name, {"A": a, "B": b, "Y": y})
+
+
+@pytest.mark.parametrize("name, gates", [("logic_and2", {"N1": 2, "I1": 1}),
+                                         ("logic_xor2", {"N1": 2, "N2": 2, "N3": 2, "N4": 2})])
+def test_row_sample_passes(built, name, gates):
+    gds, expected = built[name]
+    lines, problems = logic.inspect(gds, name, expected)
+    assert problems == []
+    total = sum(gates.values())
+    assert expected["devices"] == {NFET: total, PFET: total}
+    assert expected["gates"] == {gate: {NFET: count, PFET: count} for gate, count in gates.items()}
+    assert f"gates: {len(gates)}" in lines
+
+
+def test_row_gate_short_of_a_device_fails(built, tmp_path):
+    gds, expected = built["logic_xor2"]
+
+    def change(layout, top):
+        for instance in top.each_inst():
+            if instance.property(61) == "N3_MPA":
+                instance.delete()
+                break
+
+    problems = logic.check_layout(edited(gds, tmp_path / "x.gds", "logic_xor2", change), "logic_xor2", expected)
+    assert says(problems, f"gate N3 holds 1 {PFET} devices, expected 2")
+    assert says(problems, f"7 {PFET} devices, expected 8")
+
+
+def test_row_device_of_no_gate_fails(built, tmp_path):
+    gds, expected = built["logic_xor2"]
+
+    def change(layout, top):
+        for instance in top.each_inst():
+            if instance.property(61) == "N4_MNB":
+                instance.set_property(61, "STRAY_MNB")
+
+    problems = logic.check_layout(edited(gds, tmp_path / "x.gds", "logic_xor2", change), "logic_xor2", expected)
+    assert says(problems, "devices STRAY_MNB belong to no gate")
+    assert says(problems, f"gate N4 holds 1 {NFET} devices, expected 2")
+
+
+@pytest.mark.parametrize("gates", [{}, {"N1": {NFET: 2, PFET: 2}},
+                                   {"N 1": {NFET: 8, PFET: 8}}, {"N1": {NFET: 8}}, ["N1"]])
+def test_garbled_gate_expectation_fails(built, gates):
+    gds, _ = built["logic_xor2"]
+    expected = {"devices": {NFET: 8, PFET: 8}, "gates": gates}
+    assert says(logic.check_layout(gds, "logic_xor2", expected), "unreadable expectation")
+
+
+def test_unknown_expectation_key_fails(built):
+    gds, expected = built["logic_xor2"]
+    assert says(logic.check_layout(gds, "logic_xor2", {**expected, "rows": 2}), "unknown keys rows")
+
+
+def test_nand2_output_track_over_its_own_net():
+    plan = logic.plan_rows([[nand2("U1", "A", "B", "Y")]], [("A", 0), ("B", 0), ("Y", 0)])
+    levels = plan.levels[0]
+    # the slot (X, Y) puts X under Y; A and B are wires across the channel and take any level
+    assert levels["U1_X"] < levels["Y"]
+    assert plan.risers == {}
+    assert [fet.name for pair in plan.columns[0] for fet in pair] == ["U1_MNB", "U1_MPB", "U1_MNA", "U1_MPA"]
+
+
+def test_spans_that_keep_the_spacing_share_a_level():
+    # the second span starts exactly M3_SPACE after the first ends, the third 5 nm short of that
+    spans = {"P": (0, 1000), "Q": (1300, 2300), "R": (2595, 3595)}
+    assert logic._pack(spans, {}, 0) == {"P": 0, "Q": 0, "R": 1}
+
+
+def test_net_below_goes_first_whatever_its_place():
+    spans = {"P": (0, 1000), "Q": (5000, 6000)}
+    assert logic._pack(spans, {"P": {"Q"}}, 0) == {"Q": 0, "P": 1}
+    assert logic._pack(spans, {"Q": {"P"}}, 0) == {"P": 0, "Q": 1}
+
+
+def test_tracks_that_need_each_other_lower_raise():
+    with pytest.raises(LayoutError, match="each need another's lower"):
+        logic._pack({"P": (0, 1000), "Q": (0, 1000)}, {"P": {"Q"}, "Q": {"P"}}, 0)
+
+
+def test_a_pin_holds_its_level_to_the_right_edge():
+    rows = [[nand2("U1", "A", "B", "M"), nand2("U2", "M", "C", "Y")]]
+    plan = logic.plan_rows(rows, [("A", 0), ("B", 0), ("C", 0), ("Y", 0)])
+    pinned = [plan.levels[0][net] for net in ("A", "B", "C", "Y")]
+    assert len(set(pinned)) == 4
+
+
+def test_two_rows_join_their_tracks_with_risers_a_column_apart():
+    plan = logic.plan_rows(logic.XOR2_ROWS, logic.XOR2_PINS)
+    assert set(plan.risers) == {"B", "M", "P"}
+    xs = sorted(plan.risers.values())
+    assert all(b - a >= logic.COLUMN_PITCH for a, b in zip(xs, xs[1:]))
+
+
+def test_row_drawing_at_the_given_corner_with_pins_at_the_right_edge():
+    cell = Cell("t")
+    row = logic.draw_rows(cell, logic.XOR2_ROWS, 3.5, 2.0, logic.XOR2_PINS)
+    assert (row.outline.x0, row.outline.y0) == (3500, 2000)
+    assert len(row.pins["B"]) == 2 and set(row.pins) == {"A", "B", "Y", "VDD", "VSS"}
+    for net, shapes in row.pins.items():
+        for layer, rect in shapes:
+            assert rect.x1 == row.outline.x1 or (net == "VSS" and layer == "m1")
+    # one bar across the n-tap ring between the two pfet rows
+    assert [ring.bars for ring in cell.rings] == [(cell.rings[0].bars[0],), ()]
+    assert len(cell.painted("m4")) == 3 and len(cell.painted("via3")) == 6
+
+
+def test_row_names_taken_in_the_cell_raise():
+    cell = Cell("t")
+    logic.draw_rows(cell, logic.XOR2_ROWS, 0, 0, logic.XOR2_PINS)
+    with pytest.raises(LayoutError, match="already holds N1_MNA"):
+        logic.draw_rows(cell, logic.XOR2_ROWS, 0, 30, logic.XOR2_PINS)
+
+
+@pytest.mark.parametrize("rows, pins, message", [
+    ([], (), "one row or two"),
+    ([[nand2("U1", "A", "B", "Y")]] * 3, (), "one row or two"),
+    ([[]], (), "must list its gates"),
+    ([[("dff", "U1", {"D": "D", "CLK": "C", "Q": "Q"})]], (), "two tracks for one net"),
+    ([[nand2("U1", "A", "B", "Y"), nand2("U1", "A", "B", "Z")]], (), "used once"),
+    ([[nand2("U_1", "A", "B", "Y")]], (), "letters and digits"),
+    ([[("nand2", "U1", {"A": "A", "Y": "Y"})]], (), "must give a net for each"),
+    ([[nand2("U1", "A", "VDD", "Y")]], (), "no signal net"),
+    ([[nand2("U1", "A", "B", "U1_X")]], (), "clash with a gate's own nets"),
+    ([[("inv", "U1", {"A": "A", "Y": "Y"})]], [("A", 0)], "Y reaches one terminal and is no pin"),
+    ([[nand2("U1", "A", "B", "Y")]], [("A", 0), ("B", 0), ("Y", 1)], "must name a net of the row"),
+    ([[nand2("U1", "A", "B", "Y")]], [("A", 0), ("B", 0), ("Y", 0), ("Y", 0)], "listed twice"),
+])
+def test_bad_rows_raise(rows, pins, message):
+    with pytest.raises(LayoutError, match=message):
+        logic.plan_rows(rows, pins)
+
+
+def test_one_row_has_no_bar_and_no_riser():
+    cell = Cell("t")
+    row = logic.draw_rows(cell, logic.AND2_ROWS, 0, 0, logic.AND2_PINS)
+    assert [ring.bars for ring in cell.rings] == [(), ()]
+    assert cell.painted("m4") == [] and set(row.pins) == {"A", "B", "Y", "VDD", "VSS"}
+    # VDD leaves from the n-tap ring's top side
+    assert row.pins["VDD"][0][1].centre[1] == row.rings["VDD"].y1
+
+
+def test_row_schematic_computes_xor():
+    lines = logic.row_netlist(logic.XOR2_ROWS)
+    assert lines[0] == "XN1 A B M VDD VSS logic_nand2" and len(lines) == 4
+    for a in (0, 1):
+        for b in (0, 1):
+            nets = {"A": a, "B": b}
+            for line in lines:
+                _, x, y, out, *_ = line.split()
+                nets[out] = 1 - (nets[x] & nets[y])
+            assert nets["Y"] == a ^ b

@@ -98,12 +98,60 @@ the 15 um of LU.2 and LU.3. The sample cells take 67 um2 (inverter) to
    * - ``GATES[kind]``
      - ports, the (nfet, pfet) columns with the nets of each device's left
        strip, gate and right strip, and the tracks
+   * - ``draw_rows(cell, rows, x, y, pins)``
+     - draws gates in one row or two under one n-well, the outline's lower
+       left corner at (x, y) um, and returns the outline, the pins
+       (``net: [(layer, rect)]``) and the check's expectation
+   * - ``plan_rows(rows, pins)``
+     - the rows' columns, each net's track level in each channel and the
+       risers, before anything is drawn
+   * - ``row_netlist(rows)``
+     - the schematic lines of the rows, an instance of ``logic_KIND`` a gate
 
 The pins are the metal 2 wire of every signal port and a piece of metal 1 on
 the left side of each ring for VDD and VSS. A cell with several gates of a kind
 gives each a prefix of its own (``U1MNA``), since instance names must differ.
 
 .. image:: ../../build/pictures/logic_dff.png
+
+Rows of gates
+-------------
+
+A gate drawn on its own spends most of its 67 um2 to 106 um2 on its two rings,
+so a block of many gates draws them side by side in one row, or in two, under
+one n-well with one n-tap ring and one substrate ring. ``draw_rows`` takes each
+row's gates from the left as ``(kind, name, {port: net})`` and places their
+columns at the gates' own pitch, so a row is the gates' columns one after the
+other. The second row is mirrored over the first: its pfets face the first
+row's across an n-tap bar (the ``bars`` of ``guard.tap_ring``), and its nfets
+sit under the top side of the substrate ring. The pfets of both rows drop VDD
+onto the bar, and every device keeps the 2.5 um to its tap that a single gate
+has, however long the row is. Three rows would need a second n-well, so the
+drawing stops at two.
+
+Each row has a channel between its nfets and its pfets, as a single gate has.
+Every net that reaches two terminals gets a metal 3 track in the channel of
+each row that uses it, and a terminal's metal 2 wire taps it as in a gate. The
+tracks are packed into levels from the nfet side out, left edge first, and two
+tracks share a level where 0.3 um of metal 3 lies between them. The rule of a
+single gate still holds: where a column's nfet and pfet are on different nets,
+the nfet's track is on a lower level. A net used in both rows gets a metal 4
+riser over the pfets, in the gap between two columns, which joins its two
+tracks. A pin is a net's track carried on to the right edge in the row the
+caller names, so the pins of a block all leave on its right side and each takes
+a level of its own. VDD is taken up from the n-tap ring to metal 3 at the same
+edge and VSS is the substrate ring's right side. A gate's devices are named
+after the gate (``XC5_MNA1``) and so are its inner nets (``XC5_X``).
+
+The flip-flop uses two tracks for CLKB and cannot share a channel, so a row
+refuses it. There are two sample cells. ``logic_and2`` is a NAND2 and an
+inverter in one row, and ``logic_xor2`` is an exclusive OR of four NAND2 in
+two rows of two, with B brought out of both rows. The XOR takes 220 um2 in
+sign-off, against 339 um2 for four ``logic_nand2`` cells that would still need
+wiring between them. The offset DAC's decoder (doc/tos_decoder.rst) is drawn
+the same way.
+
+.. image:: ../../build/pictures/logic_xor2.png
 
 Layout check
 ------------
@@ -130,9 +178,15 @@ farthest from its tap (``MNA1 at 2.455 um`` in ``logic_aoi21``).
        n-tap, at every point of its outline
    * - well
      - every pfet lies in the n-well and no nfet does
+   * - gates
+     - for gates in rows, each gate holds the nfets and pfets it is drawn with
+
+For gates in rows the expectation also lists each gate's devices, and the
+check counts the devices named after each gate. A gate short of a device, and a
+device named after no gate, fail.
 
 A missing or unreadable GDS, a missing cell and an expectation that does not
-give a whole count of each kind fail.
+give a whole count of each kind (or of each gate, adding up to the whole) fail.
 
 Testbench
 ---------

@@ -186,7 +186,7 @@ def write_deck(folder, header, netlist, gate, vdd):
 
 # measurement
 
-def _level(wave_at, vdd):
+def level_of(wave_at, vdd):
     if wave_at >= HIGH * vdd:
         return 1
     if wave_at <= LOW * vdd:
@@ -227,7 +227,7 @@ def figures(columns, plan, output, vdd):
     errors = 0
     held = None
     for at, expected in plan.samples:
-        found = _level(float(np.interp(at, time, wave)), vdd)
+        found = level_of(float(np.interp(at, time, wave)), vdd)
         wanted = held if expected is None else expected
         if wanted is None or found != wanted:
             errors += 1
@@ -248,7 +248,7 @@ def figures(columns, plan, output, vdd):
     return result
 
 
-def _supply():
+def supply():
     try:
         return float(os.environ["SIGNOFF_VDD"])
     except KeyError:
@@ -262,7 +262,7 @@ def bench(gate):
         cell = f"logic_{gate}"
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
             raise SimulationError(f"{netlist} holds no subcircuit {cell}")
-        vdd = _supply()
+        vdd = supply()
         table = simulate(write_deck(folder, header, netlist, gate, vdd), f"logic_{gate}_tran.txt")
         return figures(measure.read_table(table, min_rows=100), schedule(gate), output_of(gate), vdd)
     return measure_run

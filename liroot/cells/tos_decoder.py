@@ -5,7 +5,10 @@ column line is on. The row lines are FULL0 (TOS >= 8), TOS4 itself (TOS >= 16) a
 the column lines are COL0 to COL6 (the low three bits above c), with TOS2 itself as COL3.
 """
 
-from liroot.layout.magic import subckt
+from dataclasses import dataclass, field
+
+from liroot.layout import logic
+from liroot.layout.magic import Cell, Rect, subckt
 
 NAME = "tos_decoder"
 CODE_BITS = 5
@@ -59,3 +62,54 @@ def lines_at(code):
 def netlist():
     lines = [f"{instance} {' '.join(inputs)} {output} VDD VSS logic_{kind}" for kind, instance, inputs, output in GATES]
     return subckt(NAME, PORTS, lines, GENERATOR)
+
+
+# layout: two rows in one n-well, left to right; a search over orders found this one, which needs 15
+# track levels in the two channels
+ROWS = [["XC6", "XC10", "XC2", "XC1", "XR0", "XR2", "XR3", "XR1"],
+        ["XC5", "XC7", "XC11", "XC0", "XC4", "XC3", "XC8", "XC9"]]
+# every pin at the right edge, in the channel of the row named; the row lines come out of row 0
+PIN_ROWS = {"TOS0": 0, "TOS1": 1, "TOS2": 1, "TOS3": 0, "TOS4": 0, "FULL0": 0, "FULL2": 0, "COL0": 0,
+            "COL1": 1, "COL2": 0, "COL4": 1, "COL5": 1, "COL6": 1}
+
+
+@dataclass
+class Block:
+    """Outline and pins (net: [(layer, Rect)], at the right edge) of the decoder drawn into a larger cell, in nm."""
+    outline: Rect
+    pins: dict
+    checks: dict = field(default_factory=dict)
+
+    @property
+    def area_um2(self):
+        return self.outline.width * self.outline.height / 1e6
+
+
+def rows():
+    """ROWS as logic.draw_rows takes them: (kind, name, {port: net})."""
+    gates = {instance: (kind, inputs, output) for kind, instance, inputs, output in GATES}
+    laid = []
+    for row in ROWS:
+        members = []
+        for instance in row:
+            kind, inputs, output = gates[instance]
+            ports = [port for port in logic.GATES[kind].ports if port not in ("VDD", "VSS")]
+            members.append((kind, instance, dict(zip(ports, list(inputs) + [output]))))
+        laid.append(members)
+    return laid
+
+
+def draw_into(cell, x, y):
+    """Draw the decoder into cell with its outline's lower left at (x, y) um."""
+    drawn = logic.draw_rows(cell, rows(), x, y, sorted(PIN_ROWS.items()))
+    return Block(drawn.outline, drawn.pins, {"logic": drawn.expected})
+
+
+def draw():
+    """The sample cell with its ports labelled, and what the layout check expects of it."""
+    cell = Cell(NAME)
+    block = draw_into(cell, 0, 0)
+    for net, shapes in block.pins.items():
+        for layer, rect in shapes:
+            cell.label(net, layer, rect)
+    return cell, block
