@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from liroot import sizing
-from liroot.cells import bias, follower, lsb_ref, offset_dac, quadratic_cell, sqrt_core, sqrt_extractor
+from liroot.cells import bias, follower, lsb_ref, offset_dac, quadratic_cell, sqrt_core, sqrt_extractor, tos_decoder
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES (its test cells), check_layout and inspect
@@ -36,6 +36,8 @@ def block_cells():
     yield cell, Sample(lsb_ref.netlist(), block.checks)
     cell, block = offset_dac.draw()
     yield cell, Sample(offset_dac.netlist(), block.checks)
+    cell, block = tos_decoder.draw()
+    yield cell, Sample(tos_decoder.netlist(), block.checks)
 
 
 def write_cell(build, cell, sample):
