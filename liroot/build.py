@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from liroot import sizing
-from liroot.cells import bias, follower, quadratic_cell, sqrt_core, sqrt_extractor
+from liroot.cells import bias, follower, gain_dac, quadratic_cell, sqrt_core, sqrt_extractor
 from liroot.layout.magic import Cell, Sample, write_gds
 
 # each primitive module has SAMPLES (its test cells), check_layout and inspect
@@ -30,6 +30,8 @@ def block_cells():
     yield cell, Sample(follower.netlist(), block.checks)
     cell, checks, _ = bias.draw()
     yield cell, Sample(bias.netlist(), checks)
+    cell, block = gain_dac.draw()
+    yield cell, Sample(gain_dac.netlist(), block.checks)
     cell, checks = sqrt_extractor.draw()
     yield cell, Sample(sqrt_extractor.netlist(), checks)
 

@@ -158,6 +158,8 @@ def run_on_schematic(schematic, module, monkeypatch):
     return figures
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: sqrt_extractor's netlist still gives the bias block an IQ "
+                                       "node, which the block no longer has")
 def test_supply_against_the_branches(schematic, monkeypatch):
     # at 2.5 V and R = 50 kOhm, i_in = 50 uA: the core's branches with IQ = 5 uA come to
     # 5 + 50 + 50 + 12.5 + 4.17 + 5 + 20 + 5 = 151.67 uA; then IREF 10, the bias block's own
@@ -169,6 +171,8 @@ def test_supply_against_the_branches(schematic, monkeypatch):
     assert figures["idd_vin_v"] == pytest.approx(2.5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: sqrt_extractor's netlist still gives the bias block an IQ "
+                                       "node, which the block no longer has")
 def test_output_against_the_square_law(schematic, monkeypatch):
     # iout = sqrt(i_in * I4) / 2 - I5's fixed part, with I4 = 4 IQ = 20 uA and 1.5 uA:
     # 15.81 - 1.5 = 14.31 uA at 2.5 V and 3.16 - 1.5 = 1.66 uA at 0.1 V

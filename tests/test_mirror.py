@@ -9,7 +9,7 @@ from gdsedit import edit
 
 from liroot.build import write_cell
 from liroot.layout import mirror
-from liroot.layout.magic import Cell, LayoutError
+from liroot.layout.magic import Cell, LayoutError, Rect
 from liroot.layout.units import INSTANCE_NAME
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -271,3 +271,95 @@ def test_extra_unit_replaces_a_dummy_and_is_wired(tmp_path):
 def test_bad_extras_raise(extras, message):
     with pytest.raises(LayoutError, match=message):
         mirror.draw(Cell("extra"), 0, 0, "nfet_g5v0d10v5", 3, 4, {"REF": 2, "OUT": 8}, rows=2, extras=extras)
+
+
+# odd counts sharing a slot pair
+
+def test_two_odd_counts_share_the_innermost_pair():
+    # 2 by 4 has no centre slot; A (3) and B (1) take the pair nearest the centre, one unit each
+    units = {"A": 3, "B": 1, "C": 4}
+    grid = mirror.arrange(units, 2, 4)
+    centre = (0.5, 1.5)
+    slots = {name: [(r, c) for r in range(2) for c in range(4) if grid[r][c] == name] for name in units}
+    assert {name: len(found) for name, found in slots.items()} == units
+    (b_slot,) = slots["B"]
+    assert (1 - b_slot[0], 3 - b_slot[1]) in slots["A"]
+    assert abs(b_slot[1] - centre[1]) == 0.5
+
+    def centroid_of(found):
+        return (sum(r for r, _ in found) / len(found), sum(c for _, c in found) / len(found))
+    assert centroid_of(slots["C"]) == pytest.approx(centre)
+    b_off = [value - middle for value, middle in zip(centroid_of(slots["B"]), centre)]
+    a_off = [value - middle for value, middle in zip(centroid_of(slots["A"]), centre)]
+    assert a_off == pytest.approx([-offset / 3 for offset in b_off])
+
+
+def test_pitch_orders_the_slots_along_a_column():
+    # wide units: the slots nearest the centre are the middle column's, not the middle row's
+    units = {"A": 4, "B": 4, "C": 4}
+    wide = mirror.arrange(units, 4, 3, pitch=(10.0, 1.0))
+    assert [wide[r][1] for r in range(4)] == ["B", "A", "A", "B"]
+    square = mirror.arrange(units, 4, 3)
+    assert [square[r][1] for r in range(4)] == ["A", "A", "A", "A"]
+
+
+# narrow units
+
+NARROW = dict(kind="pfet_g5v0d10v5", w=0.5, l=10, units={"REF": 4, "OUT": 4}, reference="REF", rows=4)
+
+
+def test_narrow_array_plan():
+    cell = Cell("narrow")
+    array = mirror.draw_narrow(cell, 0, 0, **NARROW, dummy="DUMMYN", dummy_length=1, bars=[1],
+                               risers={"OUT": [20000]})
+    # two columns of 10.94 um units after a 1.94 um dummy and the 0.7 um gate gap, a 1.94 um dummy
+    # at the right; rows 1.5 um high, 0.3 um apart, with 1.8 um at the tap bar in the middle
+    assert array.array == Rect(0, 0, 1940 + 700 + 2 * 10940 + 1940, 4 * 1500 + 2 * 300 + 1800)
+    assert array.taps == [2 * 1500 + 300 + 900]
+    assert cell.devices["DUMMYN_0"].l == 1000 and cell.devices["REF_0"].l == 10000
+    assert all(row[0] == row[-1] == "DUMMYN" for row in array.rows)
+    assert array.pins["OUT"][0] == "m4" and array.pins["OUT"][1].y1 == array.array.y1
+    assert array.expected["tolerances"] == {}
+    assert array.expected["own_only"] is True
+
+
+def test_narrow_array_with_two_odd_counts_plans_their_offsets():
+    # REF 5 and OUT 1 share the pair in the middle column across the tap bar, whose rows are 3.3 um
+    # apart: OUT sits 1.65 um from the centre and REF 0.33 um the other way, where C is compared
+    cell = Cell("narrow")
+    array = mirror.draw_narrow(cell, 0, 0, **{**NARROW, "units": {"REF": 5, "OUT": 1, "C": 6}}, bars=[1])
+    assert [array.rows[r][2] for r in (1, 2)] == ["REF", "OUT"]
+    assert array.expected["tolerances"] == {"OUT": round(1.65 + 0.33 + mirror.TOLERANCE, 3),
+                                            "C": round(0.33 + mirror.TOLERANCE, 3)}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"bars": [0]}, "not symmetric"),
+    ({"bars": [3]}, "not between"),
+    ({"risers": {"B": [20000]}}, "not a device"),
+    ({"risers": {"OUT": [20003]}}, "grid"),
+    ({"risers": {"OUT": 20000}}, "x positions"),
+    ({"dummy": "REF"}, "bad dummy name"),
+    ({"dummy_length": 0.3}, "under the kit's minimum"),
+    ({"units": {"REF": 1, "OUT": 3}, "rows": 1}, "need a join"),
+    ({"units": {"REF": 2, "A": 2, "B": 2}, "rows": 6, "l": 2}, "no free lane"),
+])
+def test_bad_narrow_parameters_raise(change, message):
+    with pytest.raises(LayoutError, match=message):
+        mirror.draw_narrow(Cell("bad"), 0, 0, **{**NARROW, **change})
+
+
+def test_device_tolerance_replaces_the_common_one(built, tmp_path):
+    # OUT_1 moved 0.41 um puts OUT's centroid 0.051 um off: past 0.05 um, inside an own limit of 0.06 um
+    path = edit(built, tmp_path, "mirror_n14", move("OUT_1", 0.41))
+    expected = manifest(built, "mirror_n14")["checks"]["mirror"]
+    assert says(mirror.check_layout(path, "mirror_n14", expected), "more than 0.05 um")
+    assert mirror.check_layout(path, "mirror_n14", {**expected, "tolerances": {"OUT": 0.06}}) == []
+    assert says(mirror.check_layout(path, "mirror_n14", {**expected, "tolerances": {"OUT": 0.05}}), "more than 0.05 um")
+
+
+@pytest.mark.parametrize("tolerances", [{"OUT": -0.1}, {"OUT": "wide"}, ["OUT"], {"OUT": True}])
+def test_garbled_device_tolerance_fails(built, tolerances):
+    gds = str(built / "gds" / "mirror_n14.gds")
+    expected = {**manifest(built, "mirror_n14")["checks"]["mirror"], "tolerances": tolerances}
+    assert says(mirror.check_layout(gds, "mirror_n14", expected), "unreadable expectation")

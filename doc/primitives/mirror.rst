@@ -13,8 +13,8 @@ Units are handed out in pairs that mirror each other through the centre of the
 array, taking the slots nearest the centre first and giving each pair to the
 device furthest behind its share, so the devices interleave. Every device then
 has its centroid exactly on the array's centre, on one row or several. A device
-with an odd count takes the centre slot. Only one device may have an odd count,
-and the grid then has an odd number of rows and columns. A 1:3 mirror of a
+with an odd count takes the centre slot. Only one device may have an odd count
+in ``draw``, and the grid then has an odd number of rows and columns. A 1:3 mirror of a
 4-unit reference is therefore drawn as REF OUT REF OUT REF OUT REF, while 1:3 of
 a single reference unit is refused. Each row gets the same number of dummy
 units at both ends.
@@ -115,12 +115,42 @@ the centroids it computed. It reads the units back from the GDS and confirms:
      - every row reads the expected devices from left to right
    * - Centroid
      - each output's centroid is within 0.05 um of the reference's, in x and in
-       y
+       y, or within its own limit where the expectation gives one
+       (``tolerances``)
 
 A missing or unreadable GDS, a missing cell or a layout without units fails.
 ``signoff run signoff/sqrt_extractor.toml`` prints the samples' areas: 392 um2
 for mirror_n14 and 1,009 um2 for mirror_p14c, against 485 and 989 um2 for the
 first drawing of half as many units.
+
+Narrow units
+------------
+
+Units of about 0.5 um width, such as the gain DAC's pfet 0.5/10, are 1.5 um
+high, which leaves no room for a metal 2 track of every net over each row.
+``liroot.layout.mirror.draw_narrow`` draws such an array without cascodes.
+Each row carries only its rail on metal 2, with every source jogged up to it
+and the track tied onto the ring's left and right sides. Every drain goes up
+to metal 3 and runs over its own unit to a metal 4 vertical of its device over
+that column, and metal 3 in one gap between rows joins the verticals of a
+device (the reference's join also reaches IN, its gate vertical). A caller
+that needs a drain above the array names x positions as ``risers``, and the
+device's vertical there runs up to the array's top edge. ``bars`` puts tap
+bars between rows, symmetric about the centre, and ``dummy_length`` draws the
+dummies shorter than the units, which keeps the end units' neighbouring edges
+and saves most of the dummies' width.
+
+The slots are ordered by their distance from the centre in um rather than in
+slots (``arrange``'s ``pitch``), so that with wide units the inner slots run
+up the middle column. When two devices have odd counts and the array has no
+centre slot, they share the pair of slots nearest the centre, one unit each.
+Their centroids then sit off the centre by half the pair's distance over
+their counts, and the expectation gives each device that planned offset plus
+0.05 um as its own limit. In the gain DAC, GB0 (one unit) sits 1.65 um off the
+centre and the diode GD (19 units) 0.087 um the other way. A bad parameter
+raises ``LayoutError`` before Magic runs, for example tap bars that are not
+symmetric, a riser off the 5 nm grid or for a device the array does not
+hold, a column with no free lane for a vertical, or more joins than gaps.
 
 The pictures are made by ``make layouts`` into ``build/pictures``.
 

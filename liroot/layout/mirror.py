@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass, field
 
 from liroot.layout import guard
-from liroot.layout.magic import DEVICES, PITCH_EXTRA_NM, STRIP_NM, LayoutError, Rect, Sample, check_device, nm, subckt
+from liroot.layout.magic import (DEVICES, GRID_NM, PITCH_EXTRA_NM, STRIP_NM, LayoutError, Rect, Sample, check_device,
+                                 nm, subckt)
 from liroot.layout.units import UnitError, centroid, read_units, rows as unit_rows
 
 DUMMY = "DUMMY"
@@ -94,8 +95,13 @@ def cascode_widths(units, cascoded, cascode_size, fingers):
     return result
 
 
-def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None):
-    """Check everything before Magic runs; return the cascoded devices and the grid (rows, columns)."""
+def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, cascode=None, cascode_size=None,
+                     pair_odd=False):
+    """Check everything before Magic runs; return the cascoded devices and the grid (rows, columns).
+
+    With pair_odd, devices of odd count beyond the one that takes the centre slot are allowed; arrange
+    then gives them the innermost free slot pairs, one unit of each in a pair.
+    """
     check_device(kind, w, l, 1)
     if cascode_size is not None:
         if not isinstance(cascode_size, (tuple, list)) or len(cascode_size) != 2:
@@ -128,27 +134,41 @@ def check_parameters(kind, w, l, units, reference="REF", dummies=1, rows=1, casc
         raise LayoutError(f"{total} units do not fill {rows} rows evenly")
     columns = total // rows
     odd = [name for name, count in units.items() if count % 2]
-    if len(odd) > 1:
+    if len(odd) > 1 and not pair_odd:
         raise LayoutError(f"{' and '.join(odd)} have odd unit counts; only one device can take the centre, "
                           f"so their centroids cannot both fall on the reference's")
     return cascoded, rows, columns
 
 
-def arrange(units, rows, columns):
-    """Device name at every slot, rows from the bottom, each left to right."""
+def arrange(units, rows, columns, pitch=(1, 1)):
+    """Device name at every slot, rows from the bottom, each left to right.
+
+    pitch (x, y) weighs the distance from the centre that orders the slots, so that with wide units
+    the inner slots run along a column rather than along a row.
+    """
     # Every device takes slots in pairs that are point symmetric about the array's centre, and an
     # odd count takes the centre slot itself, so every centroid lands on the centre.
     grid = [[None] * columns for _ in range(rows)]
     centre_row, centre_column = (rows - 1) / 2, (columns - 1) / 2
+    px, py = pitch
 
     # slot pairs from the centre outwards
     slots = sorted(((r, c) for r in range(rows) for c in range(columns)),
-                   key=lambda s: ((s[0] - centre_row) ** 2 + (s[1] - centre_column) ** 2, s[0], s[1]))
+                   key=lambda s: (((s[0] - centre_row) * py) ** 2 + ((s[1] - centre_column) * px) ** 2, s[0], s[1]))
     remaining = dict(units)
-    for name, count in units.items():
-        if count % 2:
-            grid[rows // 2][columns // 2] = name
-            remaining[name] -= 1
+    odd = [name for name, count in units.items() if count % 2]
+    if odd and rows % 2 and columns % 2:
+        name = odd.pop(0)
+        grid[rows // 2][columns // 2] = name
+        remaining[name] -= 1
+    # Further odd devices share the innermost free pairs, so each is off the centre by half the pair's
+    # distance over its own count.
+    for first, second in zip(odd[0::2], odd[1::2]):
+        r, c = next(slot for slot in slots if grid[slot[0]][slot[1]] is None)
+        grid[r][c] = first
+        grid[rows - 1 - r][columns - 1 - c] = second
+        remaining[first] -= 1
+        remaining[second] -= 1
     pairs = {name: count // 2 for name, count in remaining.items()}
     left = dict(pairs)
     for r, c in slots:
@@ -511,6 +531,215 @@ def draw(cell, x, y, kind, w, l, units, reference="REF", dummies=1, rows=1, casc
     return Mirror(plan.outline, pins, plan.ring, placed_rows, expected, plan.taps)
 
 
+# narrow units
+
+# Units about 0.5 um wide leave no room for a metal 2 track of every net over each row. Each row then
+# carries its rail alone, and every drain goes up on a metal 3 stub to a metal 4 vertical of its
+# device over its own column; metal 3 in the gaps between rows joins each device's verticals.
+NARROW_GATE_GAP = 700   # after the left dummy: the gate via clear of the first unit's source jog
+BAR_GAP = 2 * guard.RING_GAP
+LANE_START = 600        # first drain vertical from a column's left edge
+LANE_PITCH = 1000
+STUB = 400
+JOIN = 400
+RAIL_TRACK = 200
+JOG = 300
+VIA3 = 320
+VIA3_PAD = VIA3 + 2 * 100
+
+
+@dataclass
+class NarrowArray:
+    """A narrow-unit array in nm: the units' extent, the ring's centre line (the caller may raise its
+    top), pins, every drain vertical as (device, Rect), the rows of unit names, the check's
+    expectation and the tap bars' heights."""
+    array: Rect
+    ring: Rect
+    pins: dict
+    verticals: list
+    rows: list
+    expected: dict = field(default_factory=dict)
+    taps: list = field(default_factory=list)
+
+
+def _via3(cell, x, y):
+    cell.via_stack(Rect(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2), "m3", "m4")
+
+
+def _narrow_inputs(kind, w, l, units, reference, rows, dummy, dummy_length, bars, risers):
+    if dummy != DUMMY and (not isinstance(dummy, str) or not NAME.match(dummy) or dummy in units):
+        raise LayoutError(f"bad dummy name {dummy!r}")
+    _, rows, columns = check_parameters(kind, w, l, units, reference, 1, rows, pair_odd=True)
+    dummy_length = l if dummy_length is None else dummy_length
+    check_device(kind, w, dummy_length, 1)
+    chosen = sorted(set(bars))
+    for bar in chosen:
+        _whole(bar, "a tap bar's row", 0)
+        if bar > rows - 2:
+            raise LayoutError(f"a tap bar after row {bar} is not between two of the {rows} rows")
+        # asymmetric gaps would move every centroid off the array's centre
+        if rows - 2 - bar not in chosen:
+            raise LayoutError(f"tap bars {chosen} are not symmetric about the array's centre")
+    risers = dict(risers or {})
+    for name, places in risers.items():
+        if name not in units:
+            raise LayoutError(f"riser for {name!r}, which is not a device of the array")
+        if not isinstance(places, (list, tuple)) or not all(
+                isinstance(x, int) and not isinstance(x, bool) and x % GRID_NM == 0 for x in places):
+            raise LayoutError(f"risers of {name} must be x positions in nm on the {GRID_NM} nm grid, not {places!r}")
+    return columns, dummy_length, chosen, risers
+
+
+def draw_narrow(cell, x, y, kind, w, l, units, reference="REF", rows=1, dummy=DUMMY, dummy_length=None, bars=(),
+                risers=None):
+    """Draw an array of narrow units with the left dummy of its first row at (x, y) um.
+
+    units, reference and rows are as for draw. Every row has one dummy at each end, dummy_length
+    long (default l), with its gate and strips on the rail. A device with an odd count takes the
+    centre slot, and further odd devices share the innermost slot pairs (one unit each), so their
+    centroids sit off the centre; the expectation gives each device its planned offset plus the
+    usual tolerance. bars lists rows after which a tap bar crosses the ring, symmetric about the
+    centre. risers maps a device to x positions (nm) of metal 4 verticals of its drain that the
+    caller continues upwards from the top of the array. The rail tracks are tied onto the ring's
+    left and right sides, which the caller draws on the returned centre line (its top may be
+    raised). Pins: IN (metal 3 over the gap after the left dummies) and each device with a riser
+    (its first riser, metal 4).
+    """
+    columns, dummy_length, bars, risers = _narrow_inputs(kind, w, l, units, reference, rows, dummy, dummy_length,
+                                                          bars, risers)
+    spec = DEVICES[kind]
+    gap = UNIT_GAP[kind]
+    unit_width = nm(l) + PITCH_EXTRA_NM + spec.width_extra_nm
+    dummy_width = nm(dummy_length) + PITCH_EXTRA_NM + spec.width_extra_nm
+    unit_height = nm(w) + spec.height_extra_nm
+    x0, y0 = nm(x), nm(y)
+
+    # places
+    column_x = [x0 + dummy_width + NARROW_GATE_GAP + c * (unit_width + gap) for c in range(columns)]
+    right_x = column_x[-1] + unit_width + gap
+    right = right_x + dummy_width
+    in_x = _snap(x0 + dummy_width + NARROW_GATE_GAP // 2)
+    row_y = [y0]
+    for r in range(rows - 1):
+        row_y.append(row_y[-1] + unit_height + (BAR_GAP if r in bars else ROW_GAP))
+    top = row_y[-1] + unit_height
+    taps = [row_y[bar] + unit_height + BAR_GAP // 2 for bar in bars]
+    ring = Rect(x0 - guard.RING_GAP, y0 - guard.RING_GAP, right + guard.RING_GAP, top + guard.RING_GAP)
+    grid = arrange(units, rows, columns, (unit_width + gap, unit_height + ROW_GAP))
+
+    # rows: units, dummies, the rail with every source on it, drain stacks and the gate bar to IN
+    counters = {}
+    placed_rows, stubs, bar_levels = [], {}, []
+
+    def place(name, px, py, length):
+        index = counters.get(name, 0)
+        counters[name] = index + 1
+        return cell.device(f"{name}_{index}", kind, px / 1000, py / 1000, w, length)
+
+    for r, py in enumerate(row_y):
+        left = place(dummy, x0, py, dummy_length)
+        real = [(c, grid[r][c], place(grid[r][c], column_x[c], py, l)) for c in range(columns)]
+        right_dummy = place(dummy, right_x, py, dummy_length)
+        placed_rows.append([dummy] + grid[r] + [dummy])
+        strip = left.sd(0)
+        middle = _snap((strip.y0 + strip.y1) // 2)
+        rail_y = middle + VIA2 // 2 + VIA_END + 150 + RAIL_TRACK // 2
+        _horizontal(cell, "m2", RAIL_TRACK, rail_y, ring.x0 - VIA1 // 2, ring.x1 + VIA1 // 2)
+        for ring_x in (ring.x0, ring.x1):
+            _via1(cell, ring_x, rail_y)
+            pad = VIA2 // 2 + VIA_END
+            cell.box("m2", Rect(ring_x - pad, rail_y - pad, ring_x + pad, rail_y + pad))
+        for device in [left, right_dummy] + [device for _, _, device in real]:
+            source_x = _centre_x(device.sd(0))
+            _via1(cell, source_x, middle)
+            _vertical(cell, "m2", JOG, source_x, middle - VIA1 // 2 - VIA_END, rail_y)
+        for device in (left, right_dummy):
+            _tie_dummy(cell, device)
+        for c, name, device in real:
+            drain_x = _centre_x(device.sd(1))
+            _stack(cell, drain_x, middle)
+            stubs.setdefault((c, name), []).append((middle, drain_x))
+        gate = real[0][2].gate(0, "bottom")
+        cell.box("m1", Rect(in_x - VIA1 // 2, gate.y0, real[-1][2].gate(0, "bottom").x1, gate.y1))
+        bar_y = (gate.y0 + gate.y1) // 2
+        _stack(cell, in_x, bar_y)
+        bar_levels.append(bar_y)
+    gate_pin = Rect(in_x - VERTICAL // 2, min(bar_levels) - VIA2 // 2 - VIA_END, in_x + VERTICAL // 2,
+                    max(bar_levels) + VIA2 // 2 + VIA_END)
+    cell.box("m3", gate_pin)
+
+    # drain verticals: a device's riser where one falls in the column, else the first free lane
+    def column_of(px):
+        return next((c for c in range(columns) if column_x[c] <= px < column_x[c] + unit_width), None)
+
+    verticals = {name: [{"x": px, "ys": [], "riser": True} for px in places] for name, places in risers.items()}
+    for c in range(columns):
+        for name in units:
+            if (c, name) not in stubs:
+                continue
+            own = [v for v in verticals.get(name, []) if v["riser"] and column_of(v["x"]) == c]
+            if own:
+                target = own[0]
+            else:
+                taken = [v["x"] for found in verticals.values() for v in found]
+                lanes = range(column_x[c] + LANE_START, column_x[c] + unit_width - LANE_START + 1, LANE_PITCH)
+                lane = next((px for px in lanes if all(abs(px - other) >= LANE_PITCH for other in taken)), None)
+                if lane is None:
+                    raise LayoutError(f"no free lane for the drain vertical of {name} over column {c}")
+                target = {"x": lane, "ys": [], "riser": False}
+                verticals.setdefault(name, []).append(target)
+            for middle, drain_x in stubs[(c, name)]:
+                _horizontal(cell, "m3", STUB, middle, min(target["x"], drain_x) - STUB // 2,
+                            max(target["x"], drain_x) + STUB // 2)
+                _via3(cell, target["x"], middle)
+                target["ys"].append(middle)
+
+    # joins, one row gap each from the top down; the reference's also reaches IN
+    joined = [name for name in units if len(verticals.get(name, [])) > 1 or name == reference]
+    if len(joined) > rows - 1:
+        raise LayoutError(f"{len(joined)} devices need a join, and {rows} rows have {rows - 1} gaps")
+    for name, r in zip(joined, reversed(range(rows - 1))):
+        join_y = _snap((row_y[r] + unit_height + row_y[r + 1]) // 2)
+        xs = [v["x"] for v in verticals[name]] + ([in_x] if name == reference else [])
+        _horizontal(cell, "m3", JOIN, join_y, min(xs) - VIA3_PAD // 2, max(xs) + VIA3_PAD // 2)
+        for v in verticals[name]:
+            _via3(cell, v["x"], join_y)
+            v["ys"].append(join_y)
+
+    pins = {"IN": ("m3", gate_pin)}
+    drawn = []
+    for name in units:
+        for v in verticals.get(name, []):
+            if not v["ys"]:
+                raise LayoutError(f"the riser of {name} at {v['x']} nm reaches none of its units")
+            high = top if v["riser"] else max(v["ys"]) + VIA3_PAD // 2
+            rect = Rect(v["x"] - VERTICAL // 2, min(v["ys"]) - VIA3_PAD // 2, v["x"] + VERTICAL // 2, high)
+            cell.box("m4", rect)
+            drawn.append((name, rect))
+            if v["riser"] and name not in pins:
+                pins[name] = ("m4", rect)
+
+    # the check's expectation, with each device's planned offset from the reference
+    centres = {}
+    for r in range(rows):
+        for c in range(columns):
+            centres.setdefault(grid[r][c], []).append((column_x[c] + unit_width / 2, row_y[r] + unit_height / 2))
+    planned = {name: (sum(p[0] for p in found) / len(found), sum(p[1] for p in found) / len(found))
+               for name, found in centres.items()}
+    rx, ry = planned[reference]
+    tolerances = {}
+    for name, (cx, cy) in planned.items():
+        offset = max(abs(cx - rx), abs(cy - ry)) / 1000
+        if name != reference and offset > 0.001:
+            tolerances[name] = round(offset + TOLERANCE, 3)
+    counts = dict(units)
+    counts[dummy] = 2 * rows
+    expected = {"units": counts, "reference": reference, "groups": [[reference] + [n for n in units if n != reference]],
+                "extras": [], "rows": placed_rows, "tolerance": TOLERANCE, "tolerances": tolerances, "dummy": dummy,
+                "own_only": dummy != DUMMY}
+    return NarrowArray(Rect(x0, y0, right, top), ring, pins, drawn, placed_rows, expected, taps)
+
+
 # layout check
 
 def _expectation(expected):
@@ -527,10 +756,16 @@ def _expectation(expected):
     tolerance = float(expected.get("tolerance", TOLERANCE))
     if not tolerance > 0:
         raise ValueError("tolerance must be positive")
+    # devices whose centroid the arrangement itself puts off the reference's, with their own limit
+    tolerances = expected.get("tolerances", {})
+    if not isinstance(tolerances, dict) or not all(
+            isinstance(name, str) and isinstance(limit, (int, float)) and not isinstance(limit, bool) and limit > 0
+            for name, limit in tolerances.items()):
+        raise ValueError("tolerances must map device names to positive limits in um")
     order = expected.get("rows")
     if order is not None and not (isinstance(order, list) and all(isinstance(row, list) for row in order)):
         raise ValueError("rows must be lists of device names")
-    return counts, groups, tolerance, order
+    return counts, groups, tolerance, tolerances, order
 
 
 def inspect_layout(gds_path, cell_name, expected):
@@ -542,7 +777,7 @@ def inspect_layout(gds_path, cell_name, expected):
     if not units:
         return {}, [f"{cell_name}: no unit instances (NAME_INDEX) in the layout"]
     try:
-        counts, groups, tolerance, order = _expectation(expected)
+        counts, groups, tolerance, tolerances, order = _expectation(expected)
     except (KeyError, TypeError, ValueError) as error:
         return {}, [f"{cell_name}: unreadable expectation {expected!r} ({error})"]
     dummy = expected.get("dummy", DUMMY)
@@ -589,9 +824,10 @@ def inspect_layout(gds_path, cell_name, expected):
             if device not in centroids:
                 continue
             cx, cy = centroids[device]
-            if abs(cx - rx) > tolerance or abs(cy - ry) > tolerance:
+            limit = tolerances.get(device, tolerance)
+            if abs(cx - rx) > limit or abs(cy - ry) > limit:
                 problems.append(f"{cell_name}: centroid of {device} at ({cx:.3f}, {cy:.3f}) um is off {group[0]}'s "
-                                f"({rx:.3f}, {ry:.3f}) um by ({cx - rx:+.3f}, {cy - ry:+.3f}), more than {tolerance} um")
+                                f"({rx:.3f}, {ry:.3f}) um by ({cx - rx:+.3f}, {cy - ry:+.3f}), more than {limit} um")
     return centroids, problems
 
 
