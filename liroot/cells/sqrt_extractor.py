@@ -36,7 +36,7 @@ def netlist():
              f"Xdecoder {' '.join(tos_decoder.PORTS)} tos_decoder",
              f"Xoffset {' '.join(offset_dac.LINES)} GD IREF IOUT VSS offset_dac",
              f"Xgain {' '.join(gain_dac.TGAIN)} IG IQ VCP VDD VSS gain_dac",
-             "Xbias IB VBP VCM VCN VCP IQB IOUT VDD VSS bias",
+             "Xbias IB VBP VCM VCN VCP IOUT VDD VSS bias",
              "Xfollower VIN IIN VBP VDD VSS follower",
              "Xcore IIN IQ IOUT VCM VCN VCP VDD VSS ISENSE sqrt_core",
              f".ends {NAME}"]
