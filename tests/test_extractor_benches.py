@@ -6,7 +6,8 @@ import pytest
 from benchrun import ROOT, run_bench
 
 from liroot import measure, sizing
-from liroot.bench import compliance, dc, extractor, supply
+from liroot.bench import compliance, dc, extractor, follower_loop, supply
+from liroot.cells import sqrt_extractor
 
 # 10 uA * sqrt(2.5), by hand
 HAND_FULL_SCALE = 15.81e-6
@@ -130,14 +131,23 @@ def test_deck_holds_the_bench(tmp_path, monkeypatch):
     monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
     deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc",
                                 [(0.1, 3.0), (2.5, 3.5)]).read_text()
+    assert "Xdut VIN IOUT IREF ISENSE VDD VSS sqrt_extractor" in deck
+    assert "TOS" not in deck and "TGAIN" not in deck
+    assert "alter vin dc = 2.5\nalter vout dc = 3.5\nop" in deck
+    assert "let node_a = v(xdut.xfollower_a)" in deck
+    assert "Iref VDD IREF {iref}" in deck
+
+
+def test_trim_pins_are_tied_once_the_extractor_has_them(tmp_path, monkeypatch):
+    monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
+    monkeypatch.setattr(follower_loop, "PORTS", sqrt_extractor.TRIMMED_PORTS)
+    deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc", [(0.1, 3.0)]).read_text()
     assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
             "sqrt_extractor") in deck
     # offset code 16 and gain code 8: every trim pin on a rail
     assert "Vtos4 TOS4 VDD 0\nVtgain0 TGAIN0 VSS 0" in deck
-    assert "Vtgain3 TGAIN3 VDD 0" in deck and deck.count("VSS 0\n") >= 7
-    assert "alter vin dc = 2.5\nalter vout dc = 3.5\nop" in deck
-    assert "let node_a = v(xdut.xfollower_a)" in deck
-    assert "Iref VDD IREF {iref}" in deck
+    assert "Vtgain3 TGAIN3 VDD 0" in deck
+    assert sum(1 for line in deck.splitlines() if line.startswith(("Vtos", "Vtgain"))) == 9
     assert len(extractor.input_range()) == 25 and extractor.input_range()[-1] == 2.5
 
 
@@ -162,8 +172,6 @@ def run_on_schematic(schematic, module, monkeypatch):
     return figures
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: sqrt_extractor's netlist still gives the bias block an IQ "
-                                       "node, which the block no longer has")
 def test_supply_against_the_branches(schematic, monkeypatch):
     # at 2.5 V and R = 50 kOhm, i_in = 50 uA: the core's branches with IQ = 5 uA come to
     # 5 + 50 + 50 + 12.5 + 4.17 + 5 + 20 + 5 = 151.67 uA; then IREF 10, the bias block's own
@@ -175,8 +183,6 @@ def test_supply_against_the_branches(schematic, monkeypatch):
     assert figures["idd_vin_v"] == pytest.approx(2.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: sqrt_extractor's netlist still gives the bias block an IQ "
-                                       "node, which the block no longer has")
 def test_output_against_the_square_law(schematic, monkeypatch):
     # iout = sqrt(i_in * I4) / 2 - I5's fixed part, with I4 = 4 IQ = 20 uA and 1.5 uA:
     # 15.81 - 1.5 = 14.31 uA at 2.5 V and 3.16 - 1.5 = 1.66 uA at 0.1 V

@@ -3,7 +3,7 @@ import subprocess
 
 import numpy as np
 import pytest
-from benchrun import ROOT, TT_HEADER, run_bench
+from benchrun import ROOT, TT_HEADER
 
 from liroot import measure
 from liroot.bench import follower_loop, trim
@@ -11,6 +11,12 @@ from liroot.bench.ngspice import SimulationError
 from liroot.cells import gain_dac, lsb_ref, offset_dac, sqrt_extractor, tos_decoder
 
 LSB = 0.098e-6
+
+
+@pytest.fixture
+def trimmed(monkeypatch):
+    """The extractor's ports once both DACs are placed in it."""
+    monkeypatch.setattr(follower_loop, "PORTS", sqrt_extractor.TRIMMED_PORTS)
 
 
 def ramp(lsb=LSB, start=8.4e-6):
@@ -95,7 +101,7 @@ def test_gain_steps_in_both_orders(first, second):
 
 # deck and tables
 
-def test_codes_outside_their_range_stop_the_bench(tmp_path):
+def test_codes_outside_their_range_stop_the_bench(tmp_path, trimmed):
     site = follower_loop.EXTRACTED
     for tos, tgain in ((32, 8), (-1, 8), (16, 16), (16, 3.0)):
         with pytest.raises(SimulationError, match="outside"):
@@ -104,7 +110,7 @@ def test_codes_outside_their_range_stop_the_bench(tmp_path):
         follower_loop.code_pins(tos=31, tgain=16)
 
 
-def test_every_trim_pin_is_driven(tmp_path):
+def test_every_trim_pin_is_driven(tmp_path, trimmed):
     deck = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor",
                            follower_loop.EXTRACTED).read_text()
     for pin in follower_loop.TOS + follower_loop.TGAIN:
@@ -192,8 +198,9 @@ def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("trim")
     netlist = folder / "cells.spice"
     names = ("quadratic_cell", "sqrt_core", "follower", "bias", "logic_inv", "logic_nand2", "logic_nor2",
-             "logic_aoi21", "lsb_ref", "tos_decoder", "offset_dac", "gain_dac", "sqrt_extractor")
-    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names))
+             "logic_aoi21", "lsb_ref", "tos_decoder", "offset_dac", "gain_dac")
+    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+                       + sqrt_extractor.trimmed_netlist())
     return folder, netlist
 
 
@@ -214,13 +221,23 @@ def unit_current(folder, netlist):
     return float(value) / offset_dac.DIODE_UNITS
 
 
-def test_step_and_range_against_the_unit_current(schematic, monkeypatch):
+def test_an_extractor_without_trim_pins_stops_the_bench(tmp_path):
+    assert "TOS0" not in sqrt_extractor.PORTS
+    with pytest.raises(SimulationError, match="no trim pins TOS0"):
+        trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED)
+
+
+def test_step_and_range_against_the_unit_current(schematic, monkeypatch, trimmed):
+    # the bench's figures in this process, where the extractor has its trim pins, with signoff's tt header
     folder, netlist = schematic
-    monkeypatch.setenv("LIROOT_FOLLOWER_SITE", "sqrt_extractor,follower,A,xdut.xfollower")
     run = folder / "run"
     run.mkdir()
-    code, figures, errors = run_bench(run, netlist, "liroot.bench.trim")
-    assert code == 0, errors
+    header = run / "header.spice"
+    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
+    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(run))
+    site = follower_loop.Site("follower", "A", "xdut.xfollower")
+    figures = trim.figures(run, header, netlist, 10e-6, top="sqrt_extractor", site=site)
     unit = unit_current(folder, netlist)
     # IREF / 102 = 0.0980 uA from the unit ratios
     assert unit == pytest.approx(10e-6 / 102, rel=0.01)
@@ -239,8 +256,8 @@ def test_decoder_and_switches_turn_on_the_first_units():
         assert on == list(range(code)), code
 
 
-def test_extractor_netlist_holds_both_dacs():
-    text = sqrt_extractor.netlist()
+def test_trimmed_netlist_holds_both_dacs():
+    text = sqrt_extractor.trimmed_netlist()
     assert "Xref IREF GD IB IG VDD VSS lsb_ref" in text
     assert "Xgain TGAIN0 TGAIN1 TGAIN2 TGAIN3 IG IQ VCP VDD VSS gain_dac" in text
     assert lsb_ref.feeds()["IB"] == pytest.approx(10e-6)

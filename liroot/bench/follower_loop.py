@@ -10,12 +10,14 @@ import numpy as np
 from liroot import measure
 from liroot.bench import sqcore
 from liroot.bench.ngspice import SimulationError, simulate
+from liroot.cells import sqrt_extractor
 
 TOP = "sqrt_extractor"
 TOS_BITS, TGAIN_BITS = 5, 4
 TOS = [f"TOS{bit}" for bit in range(TOS_BITS)]
 TGAIN = [f"TGAIN{bit}" for bit in range(TGAIN_BITS)]
-PORTS = ["VIN", "IOUT", "IREF", "ISENSE"] + TOS + TGAIN + ["VDD", "VSS"]
+# the extractor's own port list, which gains the trim pins when the DACs are placed in it
+PORTS = sqrt_extractor.PORTS
 # untrimmed benches: the middle offset code and the gain code nearest I4 = 20 uA at tt
 TOS_CODE = 16
 TGAIN_CODE = 8
@@ -73,12 +75,18 @@ def code_bits(code, bits, name):
     return [code >> bit & 1 for bit in range(bits)]
 
 
+def trim_pins():
+    """The trim pins that the extractor has, offset then gain."""
+    return [pin for pin in TOS + TGAIN if pin in PORTS]
+
+
 def code_pins(tos=TOS_CODE, tgain=TGAIN_CODE):
-    """A 0 V source from every trim pin to VDD or VSS, so that no code pin floats."""
+    """A 0 V source from every trim pin of the extractor to VDD or VSS, so that no code pin floats."""
     lines = []
     for pins, code, name in ((TOS, tos, "offset"), (TGAIN, tgain, "gain")):
         for pin, bit in zip(pins, code_bits(code, len(pins), name)):
-            lines.append(f"V{pin.lower()} {pin} {'VDD' if bit else 'VSS'} 0")
+            if pin in PORTS:
+                lines.append(f"V{pin.lower()} {pin} {'VDD' if bit else 'VSS'} 0")
     return "\n".join(lines)
 
 

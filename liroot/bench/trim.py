@@ -69,6 +69,9 @@ def write_deck(folder, header, netlist, top, site, name="trim", options="", tos=
                tgain=loop.TGAIN_CODE, gain=True):
     loop.code_bits(tos, loop.TOS_BITS, "offset")
     loop.code_bits(tgain, loop.TGAIN_BITS, "gain")
+    missing = [pin for pin in loop.TOS + loop.TGAIN if pin not in loop.trim_pins()]
+    if missing:
+        raise SimulationError(f"{top} has no trim pins {' '.join(missing)}: its DACs are not placed in it")
     sweeps = [f"alter vtcode dc = {tos}"] if gain else []
     sweeps += [GAIN_SWEEP.format(vin=vin, tgain_last=TGAIN_CODES - 1, node=site.vector(), name=name, index=index)
                for index, vin in enumerate(VIN_GAIN) if gain]
