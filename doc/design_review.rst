@@ -538,17 +538,21 @@ were found while the trims were designed, each with the run named.
      - Three nfet switches in each unit's current path: its row full, in
        parallel with the row above full in series with its column line
        (Trims, section Offset DAC).
-     - The trim bench at every code (``offset_least_step`` and its samples
-       row catch a lost or doubled unit), and a test of the decoder and
-       switches at all 32 codes
+     - The decoder's bench ``decoder`` (row ``decoder_truth``, all 32 codes at
+       five corners), a test of the decoder and switches at all 32 codes, and
+       the trim bench at every code once the DACs are placed
+       (``open:cell:sqrt_extractor``)
    * - The offset DAC needed 71 to 80 % packing in 7,000 um2.
      - 31 units of 4 x 0.5/19 with dummies take about 4,500 um2 as the
        generator draws them, before decoder, cascodes and wiring.
      - medium
      - Budget 9,000 um2, total 36,000 um2. The chosen unit is 5 x 0.5/19 and
-       the DAC's diode of 17 units shares the array, so the array alone is
-       larger (Trims, section Results).
-     - The blocks' printed areas and the locked ``area`` row
+       the DAC's diode of 17 units shares the array. With short dummies the
+       DAC is 7,672 um2 and its decoder 601 um2, and the four trims' cells
+       with the extractor come to 37,756 um2, which the present floorplan
+       cannot hold (Trims, section Placing the DACs).
+     - The blocks' printed areas, the locked ``area`` row, and
+       ``open:cell:sqrt_extractor``
    * - The bias block's input mirror is too coarse for the LSB.
      - Its eight units of 4/3 at 1.25 uA run near weak inversion. Their mean
        alone moves by about 0.7 % (one sigma, from the kit's 8.2 mV.um over

@@ -133,7 +133,7 @@ branch conducts only in the partial row. A test walks all 32 codes through the
 gates and the switch networks, and the trim bench sees every code.
 
 I5 carries a fixed 15.5 LSB from the bias block, so code 15.5 cancels it. The
-bias block's fixed part is 1.50 uA, 0.2 % under 15.5 of these LSBs.
+bias block's fixed part is 1.50 uA, 1.3 % (0.2 LSB) under 15.5 of these LSBs.
 
 Gain DAC
 ========
@@ -143,7 +143,8 @@ NGF, two elements of D1, sinks IREF / 3 from a diode of 19 pfet units of
 cascode (4 x 3/4, gate VCP) into IQ, and bit b adds 2^b units through a pfet
 switch driven by an inverter. The quarter-scale current runs from 3.51 uA at
 code 0 to 6.14 uA at code 15, so I4 from 14.0 to 24.6 uA in steps of 0.70 uA.
-The bias block no longer makes a quarter-scale current of its own.
+Once the gain DAC is placed, the bias block no longer makes a quarter-scale current
+of its own (its layout without one is in the history, commit bd44db9).
 
 The trim bench
 ==============
@@ -175,8 +176,69 @@ and the range 1.520 uA. One unit's current from the DAC's own operating point
 (the diode feed over 17) is 0.0981 uA, and the test holds the step within 2 %
 of it and the range within 2 % of 15.5 times it.
 
+Placing the DACs
+================
+
+The four cells are laid out and pass drc, lvs and pex on their own
+(``signoff run signoff/sqrt_extractor.toml``), but they are not placed in
+``sqrt_extractor`` yet, so the extractor has no trim pins and the trim bench
+stops with an error on it. Its rows stay open in the pending list, and the
+extractor keeps the bias block's fixed quarter-scale copy until the gain DAC
+replaces it.
+
+.. list-table:: Areas of the trims' cells (``signoff run signoff/sqrt_extractor.toml``)
+   :header-rows: 1
+
+   * - Cell
+     - Outline
+     - Area
+     - Budget (the architecture, section Area)
+   * - ``lsb_ref``
+     - 76.3 x 47.9 um
+     - 3,653 um2
+     - (in the offset DAC's 9,000 um2)
+   * - ``offset_dac``
+     - 113.1 x 67.8 um
+     - 7,672 um2
+     - 9,000 um2 with the decoder
+   * - ``tos_decoder``
+     - 25.6 x 22.7 um
+     - 601 um2
+     -
+   * - ``gain_dac``
+     - 40.4 x 52.2 um
+     - 2,110 um2
+     - 2,500 um2
+
+With the extractor's present 23,720 um2 they come to 37,756 um2 against the
+40,000 um2 row, so they fit only if nearly all of the extractor's free space is
+used. The extractor is 179.3 um wide. A strip over it can be at most 92 um
+high, and the offset DAC (68 um) with the gain DAC and the decoder beside it
+fills its width. The reference then needs the free corner over the follower,
+which is 36 um high against its 48 um. The decoder's pins are on its right
+edge, while the DAC's line inputs are at the right of its top edge, so the
+decoder can only sit over the DAC's array, which makes the strip too high.
+The next layout of the extractor has to take the free corner's height from
+the left column or reshape the reference, and bring the decoder's pins out on
+its left edge.
+
+The short dummies of the two arrays (``dummy_length``, 1 um) keep the end
+units' neighbouring gate edges and took the offset DAC from 10,114 to
+7,672 um2 and the reference from 5,446 to 3,653 um2. Every unit of a
+one-column array has the same neighbours on both sides, so the dummies there
+are for the rows' ends alone.
+
 Results
 =======
 
-Figures to follow from ``signoff run signoff/sqrt_extractor.toml`` once the
-DACs are laid out in the extractor.
+On the schematic at tt (``tests/test_trim_bench.py``) the trim bench gives a
+step of 0.0981 uA, a range of 1.520 uA, I4 of 14.0 uA at gain code 0 and
+23.1 uA at code 15. The slope reads I4 about 6 % under the unit ratios at code
+15, where the quadratic cell leaves the square law. The corners and the
+40 samples of the LSB come from the chain's run above. The rows on the
+extracted extractor wait for the DACs' placement. With them come two rows of
+our own: the least offset step at least 0.09 uA at the corners and in every
+sample (a lost or doubled unit, or a wrong line of the decoder, fails it), and
+the least rise of I4 between gain codes at least 0.2 uA against a nominal
+0.70 uA. signoff takes no pending row for a row of our own, so they are added
+when the bench can run.

@@ -19,14 +19,15 @@ based on the MOS translinear principle, section 2). The specification is
 | guard rings and deep n-well isolation | `liroot/layout/guard.py` | substrate, n-well and isolation rings, check that each is closed and tied to its net |
 | ratioed mirror, common-centroid pair | `liroot/layout/mirror.py`, `pair.py` | two-dimensional arrays with one multi-finger cascode an output; units, dummies and centroids checked on the GDS |
 | current-unit array | `liroot/layout/unit_array.py` | equal series-stack units with their own drains, one-finger dummies at both row ends, a switching order in point-symmetric pairs; counts, channels, dummies and the partial-sum centroids checked on the GDS; sample `unit_array_31` passes drc, lvs and pex at 5,525 um2 |
-| offset DAC unit | `characterisation/dac_unit.py` | 5 x 0.5/19 (the nfet's model bins end near L = 20 um) chosen by a 400-unit mismatch run: sigma 0.39 to 0.43 % over tt, ss and ff against 0.5 %, where 4 x 0.5/19 reaches 0.52 % at ff (Offset DAC unit sizing); the DAC itself is not built |
+| offset DAC unit | `characterisation/dac_unit.py` | 5 x 0.5/19 (the nfet's model bins end near L = 20 um) chosen by a 400-unit mismatch run: sigma 0.39 to 0.43 % over tt, ss and ff against 0.5 %, where 4 x 0.5/19 reaches 0.52 % at ff (Offset DAC unit sizing) |
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
-| 5 V logic: inverter, NAND2, NOR2, AOI21, transmission gate, D flip-flop | `liroot/layout/logic.py` | two rows under one n-well and one substrate ring; device counts and the 15 um tap reach checked on the GDS; each sample passes drc, lvs and pex and its truth row (bench `tran_GATE`, no wrong output) at five corners (Primitive library, section 5 V logic) |
+| 5 V logic: inverter, NAND2, NOR2, AOI21, transmission gate, D flip-flop | `liroot/layout/logic.py` | two rows under one n-well and one substrate ring, and gates side by side in shared-well rows; device counts and the 15 um tap reach checked on the GDS; each sample passes drc, lvs and pex and its truth row (bench `tran_GATE`, no wrong output) at five corners (Primitive library, section 5 V logic) |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/`, and the cascode length rule |
 | quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | passes drc, lvs and pex, and the row `quadratic_law` (bench `core`) at five corners |
 | follower (OTA, M5, compensation, R) | `liroot/cells/follower.py` | passes drc, lvs and pex; phase margin at least 71 degrees and bandwidth at least 6.3 MHz on the schematic at five corners (benches `stability` and `ac`, doc/follower.rst); 3,382 um2 with R against budgets of 3,000 um2 and 400 um2 for R |
 | current path around the cell (`sqrt_core`) | `liroot/cells/sqrt_core.py` | passes drc, lvs and pex, and the rows `core_transfer_error`, `core_transfer_error_mc` and `core_supply` (bench `sqcore`); 9,893 um2 against a budget of 14,000 um2; bench `zero_input` prints its output at zero input (doc/sqrt_core.rst) |
 | bias block (`bias`) | `liroot/cells/bias.py` | passes drc, lvs and pex; VBP, IQ, I5's fixed part and the cascode gates from IREF with 9.75 uA of its own; the rows `bias_startup_current`, `bias_startup_time` and `bias_own_current` (bench `startup`) and `biased_core_transfer_error`, `biased_core_saturation` and `biased_core_supply` (bench `biased_core`, sqrt_core driven by the block) at five corners; 3,365 um2 against a budget of 3,500 um2 (doc/bias.rst) |
+| trims: reference, offset DAC, decoder, gain DAC | `liroot/cells/lsb_ref.py`, `offset_dac.py`, `tos_decoder.py`, `gain_dac.py` | each passes drc, lvs and pex; LSB = IREF / 102 from unit ratios, sigma 0.31 % over 40 samples (`characterisation/lsb_chain.py`); bench `decoder` (row `decoder_truth`) at five corners; bench `trim` runs on the schematic; not yet placed in the extractor (doc/trims.rst) |
 
 Every primitive has a sample cell that passes drc, lvs and pex on its own (doc/primitives.rst). These
 are the project's own rows and checks. The extractor itself is signed off only when `signoff run
