@@ -16,13 +16,12 @@ def waves(settle=10e-6):
     """A start-up that reaches the unit-ratio currents at settle and holds them."""
     time = np.linspace(0, startup.STOP, ROWS)
     rise = np.clip(time / settle, 0, 1)
-    iq, i5, own = 5e-6, 1.5e-6, bias.own_current()
+    i5, own = 1.5e-6, bias.own_current()
     columns = {
         "time": time,
         "vdd": 5.0 * np.clip(time / startup.RAMP, 0, 1),
-        "iq": iq * rise,
         "i5": i5 * rise,
-        "idd": (IREF + iq + i5 + own) * rise,
+        "idd": (IREF + i5 + own) * rise,
         "iref": np.full(ROWS, IREF),
         "vbp": 3.19 * rise,
         "vcm": 2.51 * rise,
@@ -40,7 +39,7 @@ def step_after(columns, key, at, size):
 def test_settled_values_and_time():
     result = startup.figures(waves(), IREF)
     assert result["settle_us"] == pytest.approx(10.0, abs=0.05)
-    assert result["iq_ua"] == pytest.approx(5.0)
+    assert "iq_ua" not in result
     assert result["i5_ua"] == pytest.approx(1.5)
     assert result["own_ua"] == pytest.approx(9.75)
     assert result["lowest_pct"] == pytest.approx(100)
@@ -50,7 +49,6 @@ def test_settled_values_and_time():
 
 
 @pytest.mark.parametrize("key, inside, outside", [
-    ("iq", 0.0099 * 5e-6, 0.0101 * 5e-6),
     ("i5", 0.0099 * 1.5e-6, 0.0101 * 1.5e-6),
     ("vcn", 0.0099, 0.0101),
     ("vcm", 0.0099, 0.0101),
@@ -78,17 +76,18 @@ def test_settling_just_before_the_hold_passes():
     assert startup.figures(columns, IREF)["settle_us"] == pytest.approx(49.0, abs=0.05)
 
 
-@pytest.mark.parametrize("first, second", [("iq", "i5"), ("i5", "iq")])
-def test_lowest_current_in_both_orders(first, second):
+@pytest.mark.parametrize("i5_scale, own_scale", [(0.949, 0.97), (0.97, 0.949)])
+def test_lowest_current_in_both_orders(i5_scale, own_scale):
     columns = waves()
-    columns[first] = columns[first] * 0.949
-    columns[second] = columns[second] * 0.97
+    own = columns["idd"] - columns["iref"] - columns["i5"]
+    columns["i5"] = columns["i5"] * i5_scale
+    columns["idd"] = columns["iref"] + columns["i5"] + own * own_scale
     assert startup.figures(columns, IREF)["lowest_pct"] == pytest.approx(94.9)
 
 
 def test_zero_current_state_reads_near_zero():
     columns = waves()
-    for key in ("iq", "i5", "idd"):
+    for key in ("i5", "idd"):
         columns[key] = np.zeros(ROWS)
     columns["idd"] = columns["iref"].copy()
     assert startup.figures(columns, IREF)["lowest_pct"] == pytest.approx(0, abs=1e-6)

@@ -357,6 +357,28 @@ def test_row_drawing_at_the_given_corner_with_pins_at_the_right_edge():
     assert len(cell.painted("m4")) == 3 and len(cell.painted("via3")) == 6
 
 
+def test_row_drawing_with_pins_at_the_left_edge():
+    cell = Cell("t")
+    row = logic.draw_rows(cell, logic.XOR2_ROWS, 3.5, 2.0, logic.XOR2_PINS, side="left")
+    assert (row.outline.x0, row.outline.y0) == (3500, 2000)
+    right = logic.draw_rows(Cell("r"), logic.XOR2_ROWS, 3.5, 2.0, logic.XOR2_PINS)
+    assert row.outline == right.outline
+    for net, shapes in row.pins.items():
+        for layer, rect in shapes:
+            if net == "VSS":
+                assert layer == "m1" and rect.x0 - row.outline.x0 < logic.MARGIN
+            else:
+                assert rect.x0 == row.outline.x0 and rect.x1 < row.outline.x1 - 5000, net
+    # each pin's track runs from the edge to its vias, so it leaves the right edge free
+    for rect in cell.painted("m3"):
+        assert rect.x1 < row.outline.x1 - logic.MARGIN
+
+
+def test_pins_at_another_side_raise():
+    with pytest.raises(LayoutError, match="left or the right edge"):
+        logic.plan_rows(logic.XOR2_ROWS, logic.XOR2_PINS, side="top")
+
+
 def test_row_names_taken_in_the_cell_raise():
     cell = Cell("t")
     logic.draw_rows(cell, logic.XOR2_ROWS, 0, 0, logic.XOR2_PINS)

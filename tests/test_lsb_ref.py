@@ -136,7 +136,7 @@ def test_d1_centroid_on_the_array_centre_in_the_layout(built):
 
 def test_nx_swapped_with_a_d1_unit_fails(built, tmp_path):
     def change(layout, instances):
-        a, b = instances["U_0"], instances["U_2"]
+        a, b = instances["REFU_0"], instances["REFU_2"]
         shift = b.bbox().left - a.bbox().left, b.bbox().bottom - a.bbox().bottom
         a.transform(db.Trans(*shift))
         b.transform(db.Trans(-shift[0], -shift[1]))

@@ -85,3 +85,16 @@ def test_painted_garbled_box_fails():
     cell.lines += ["box 0um zero 1um 1um", "paint m3"]
     with pytest.raises(ValueError):
         cell.painted("m3")
+
+
+def test_devices_whose_parameters_magic_hashes_alike_keep_their_own_cells(tmp_path):
+    # Magic's own 30-bit hash gave these two the same cell, drawn one over the other
+    cell = Cell("t")
+    cell.device("A", "nfet_g5v0d10v5", 0, 0, 4, 8)
+    cell.device("B", "nfet_g5v0d10v5_bottom", 20, 0, 4, 4)
+    cell.device("C", "nfet_g5v0d10v5", 40, 0, 4, 8)
+    layout = db.Layout()
+    layout.read(str(write_gds(cell, tmp_path / "hash.gds")))
+    names = {instance.property(61): instance.cell.name for instance in layout.top_cell().each_inst()}
+    assert names["A"] == names["C"] != names["B"]
+    assert all(name.startswith("sky130_fd_pr__nfet_g5v0d10v5_") for name in names.values())

@@ -67,7 +67,7 @@ def test_every_units_switches_are_drawn_as_the_netlist_gives_them(drawn):
 def test_switches_sit_in_their_units_rows(drawn):
     cell, _ = drawn
     for k in range(offset_dac.UNITS):
-        assert cell.devices[f"SW_{k}"].y == cell.devices[f"U_{k}"].y, k
+        assert cell.devices[f"SW_{k}"].y == cell.devices[f"OFFU_{k}"].y, k
 
 
 def test_a_gap_between_switch_fingers_is_refused(monkeypatch):
@@ -88,19 +88,21 @@ def test_block_fits_the_extractor(drawn):
     assert block.area_um2 == pytest.approx(block.outline.width * block.outline.height / 1e6)
 
 
-def test_pins_are_open_to_the_top_edge(drawn):
+def test_lines_open_to_the_top_edge_and_the_rest_to_the_bottom(drawn):
     cell, block = drawn
     assert sorted(block.pins) == sorted(offset_dac.PORTS)
     assert sorted(cell.labels) == sorted(offset_dac.PORTS)
     for net, (layer, pin) in block.pins.items():
-        assert layer in ("m3", "m4"), net
-        above = Rect(pin.x0, pin.y1, pin.x1, block.outline.y1) if pin.y1 < block.outline.y1 else None
-        if above is None:
-            continue
+        assert layer == "m3", net
+        if net in offset_dac.LINES:
+            assert pin.y1 == block.outline.y1, net
+            beyond = Rect(pin.x0, pin.y1, pin.x1, block.outline.y1 + 1000)
+        else:
+            assert pin.y0 == block.outline.y0, net
+            beyond = Rect(pin.x0, block.outline.y0 - 1000, pin.x1, pin.y0)
         for rect in cell.painted(layer):
-            touches_pin = rect.x0 <= pin.x1 and pin.x0 <= rect.x1 and rect.y0 <= pin.y1 and pin.y0 <= rect.y1
-            inside = rect.x0 < above.x1 and above.x0 < rect.x1 and rect.y0 < above.y1 and above.y0 < rect.y1
-            assert touches_pin or not inside, f"{net} is covered on {layer} by {rect}"
+            inside = rect.x0 < beyond.x1 and beyond.x0 < rect.x1 and rect.y0 < beyond.y1 and beyond.y0 < rect.y1
+            assert not inside, f"{net} is covered on {layer} by {rect}"
 
 
 # checks on the built cell
@@ -116,7 +118,7 @@ def test_built_cell_passes_its_ring_and_array_checks(built):
 def test_diode_unit_moved_just_past_the_tolerance(built, tmp_path, dy, fails):
     # the diode sits 0.5 / 17 of a row pitch (38 nm) above the centre, so 0.2 um on one unit reaches 50 nm
     def change(layout, instances):
-        instances["DIODE_0"].transform(db.Trans(0, round(dy / layout.dbu)))
+        instances["OFFDIODE_0"].transform(db.Trans(0, round(dy / layout.dbu)))
     problems = unit_array.check_layout(edit(built, tmp_path, NAME, change), NAME, expected(built))
     assert says(problems, "the diode's 17 units have their centroid") is fails
 
@@ -130,7 +132,7 @@ def test_diode_spread_just_past_its_limit(built, spread, fails):
 
 
 def test_missing_diode_unit_fails(built, tmp_path):
-    change = lambda layout, instances: instances["DIODE_5"].delete()
+    change = lambda layout, instances: instances["OFFDIODE_5"].delete()
     problems = unit_array.check_layout(edit(built, tmp_path, NAME, change), NAME, expected(built))
     assert says(problems, "16 instances DIODE_*, expected 17")
 
@@ -139,9 +141,9 @@ def test_diode_pushed_to_the_array_ends_fails(built, tmp_path):
     # every diode unit moved to the rows of the outermost code units, as a diode drawn only at the ends would be
     def change(layout, instances):
         for index in range(offset_dac.DIODE_UNITS):
-            unit = instances[f"DIODE_{index}"]
-            target = instances["U_28"] if unit.bbox().center().y < instances["U_30"].bbox().center().y else \
-                instances["U_29"]
+            unit = instances[f"OFFDIODE_{index}"]
+            target = instances["OFFU_28"] if unit.bbox().center().y < instances["OFFU_30"].bbox().center().y else \
+                instances["OFFU_29"]
             unit.transform(db.Trans(0, target.bbox().bottom - unit.bbox().bottom))
     problems = unit_array.check_layout(edit(built, tmp_path, NAME, change), NAME, expected(built))
     assert says(problems, "the diode's units lie")

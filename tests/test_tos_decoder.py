@@ -38,13 +38,13 @@ def test_block_within_its_area_and_width(block):
     assert (block.outline.x0, block.outline.y0) == (0, 0)
 
 
-def test_every_port_has_a_pin_at_the_right_edge(block):
+def test_every_port_has_a_pin_at_the_left_edge(block):
     assert set(block.pins) == OUTSIDE
     for net, shapes in block.pins.items():
         for layer, rect in shapes:
             assert layer == ("m1" if net == "VSS" else "m3")
-            # VSS is the substrate ring's right side, under the outline's margin
-            assert rect.x1 == block.outline.x1 or net == "VSS" and block.outline.x1 - rect.x1 < logic.MARGIN
+            # VSS is the substrate ring's left side, under the outline's margin
+            assert rect.x0 == block.outline.x0 or net == "VSS" and rect.x0 - block.outline.x0 < logic.MARGIN
 
 
 def test_layout_check_expects_every_gate(block):
@@ -68,7 +68,7 @@ def test_schematic_gates_are_the_layouts():
     assert all(line.split()[-1] in {f"logic_{kind}" for kind in logic.GATES} for line in lines[2:-1])
 
 
-def test_order_keeps_the_channels_to_fifteen_levels():
-    plan = logic.plan_rows(tos_decoder.rows(), sorted(tos_decoder.PIN_ROWS.items()))
-    assert [max(levels.values()) + 1 for levels in plan.levels] == [8, 7]
+def test_order_keeps_the_channels_to_sixteen_levels():
+    plan = logic.plan_rows(tos_decoder.rows(), sorted(tos_decoder.PIN_ROWS.items()), tos_decoder.SIDE)
+    assert [max(levels.values()) + 1 for levels in plan.levels] == [9, 7]
     assert set(plan.risers) == {"TOS0", "TOS1", "NT2", "NLOW", "NLOW2", "NCOL2"}

@@ -1,4 +1,4 @@
-"""Command bench biased_core: the sqcore sweep with the bias block driving sqrt_core's IQ and cascode gates."""
+"""Command bench biased_core: the sqcore sweep with the bias block driving sqrt_core's cascode gates."""
 
 import re
 import sys
@@ -24,7 +24,7 @@ Liroot sqrt_core bench with the bias block
 .include "{netlist}"
 
 Xdut IIN IQ IOUT VCM VCN VCP VDDCORE VSS ISENSE sqrt_core
-Xbias IREF VBP VCM VCN VCP IQBIAS I5 VDDBIAS VSS bias
+Xbias IREF VBP VCM VCN VCP I5 VDDBIAS VSS bias
 
 * separate supplies, so that the core's and the block's currents can be told apart
 Vdd VDDCORE 0 {{vdd}}
@@ -32,11 +32,13 @@ Vddbias VDDBIAS 0 {{vdd}}
 Vss VSS 0 0
 Vref VDDBIAS REFSUPPLY 0
 Iref REFSUPPLY IREF {{iref}}
-Viq IQBIAS IQ 0
 Vi5 I5 VSS 3.0
 Vout IOUT VSS 3.0
 Vsense ISENSE VSS {vsense}
 Iin IIN VSS {start}
+
+* quarter-scale current from the core's supply, as on the sqcore bench, since the gain DAC makes it
+Iq VDDCORE IQ {quarter}
 
 .dc Iin {start} {stop} {step}
 
@@ -48,19 +50,18 @@ save all {saves}
 run
 let iout = -i(vout)
 let idd = -i(vdd)
-let iq = i(viq)
 let i5 = i(vi5)
 let ibias = -i(vddbias)
 let iref = i(vref)
 let vcm = v(vcm)
 let vcp = v(vcp)
 let vcn = v(vcn)
-wrdata {table} iout idd iq i5 ibias iref vcm vcp vcn {saves}
+wrdata {table} iout idd i5 ibias iref vcm vcp vcn {saves}
 .endc
 .end
 """
 
-COLUMNS = ["i-sweep", "iout", "idd", "iq", "i5", "ibias", "iref", "vcm", "vcp", "vcn"]
+COLUMNS = ["i-sweep", "iout", "idd", "i5", "ibias", "iref", "vcm", "vcp", "vcn"]
 
 
 class NetlistError(ValueError):
@@ -103,8 +104,8 @@ def write_deck(folder, header, netlist, devices, name="biased_core"):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(header=Path(header).resolve(), quadratic=QUADRATIC, core=CORE,
                                 netlist=Path(netlist).resolve(), start=sqcore.START, stop=sqcore.STOP,
-                                step=sqcore.STEP, vsense=sqcore.VSENSE, saves=" ".join(probes(devices) + body_probes(devices)),
-                                table=f"{name}_sweep.txt"))
+                                step=sqcore.STEP, vsense=sqcore.VSENSE, quarter=sqcore.QUARTER,
+                                saves=" ".join(probes(devices) + body_probes(devices)), table=f"{name}_sweep.txt"))
     return deck
 
 
@@ -129,14 +130,12 @@ def figures(columns, devices):
     body = body_probes(devices)
     if not body or any(probe.lower() not in columns for probe in body):
         raise measure.MeasureError(f"no substrate current of {CASCODE_BODY.upper()} in the table")
-    iq, i5, ibias = columns["iq"], columns["i5"], columns["ibias"]
+    i5, ibias = columns["i5"], columns["ibias"]
     return {
         "transfer_error_pct": core["transfer_error_pct"],
-        # the quarter-scale current came from VDD on the sqcore bench, so it counts in the core's supply
-        "core_supply_ua": float(np.max(columns["idd"] + iq)) * 1e6,
-        "iq_ua": float(np.mean(iq)) * 1e6,
+        "core_supply_ua": float(np.max(columns["idd"])) * 1e6,
         "i5_ua": float(np.mean(i5)) * 1e6,
-        "own_ua": float(np.max(ibias - columns["iref"] - iq - i5)) * 1e6,
+        "own_ua": float(np.max(ibias - columns["iref"] - i5)) * 1e6,
         "vcm": float(np.mean(columns["vcm"])),
         "vcp": float(np.mean(columns["vcp"])),
         "vcn": float(np.mean(columns["vcn"])),

@@ -17,12 +17,11 @@ STEP = 20e-9
 HOLD = 10e-6
 CURRENT_BAND = 0.01
 VOLTAGE_BAND = 0.01
-V_IQ = 1.2
 V_I5 = 3.0
 MIN_ROWS = 100
 
-COLUMNS = ["time", "vdd", "iq", "i5", "idd", "iref", "vbp", "vcm", "vcp", "vcn"]
-CURRENTS = ["iq", "i5", "own"]
+COLUMNS = ["time", "vdd", "i5", "idd", "iref", "vbp", "vcm", "vcp", "vcn"]
+CURRENTS = ["i5", "own"]
 VOLTAGES = ["vbp", "vcm", "vcp", "vcn"]
 
 DECK = """\
@@ -30,14 +29,13 @@ Liroot bias start-up bench
 .include "{header}"
 .include "{netlist}"
 
-Xbias IREF VBP VCM VCN VCP IQ I5 VDD VSS bias
+Xbias IREF VBP VCM VCN VCP I5 VDD VSS bias
 
-* supply ramp, reference current and the loads of IQ and I5
+* supply ramp, reference current and the load of I5
 Vdd VDD 0 pwl(0 0 {ramp} {{vdd}})
 Vss VSS 0 0
 Vref VDD REFSUPPLY 0
 Iref REFSUPPLY IREF {{iref}}
-Viq IQ VSS {v_iq}
 Vi5 I5 VSS {v_i5}
 
 .tran {step} {stop} 0 {step}
@@ -48,7 +46,6 @@ set wr_singlescale
 set wr_vecnames
 run
 let vdd = v(vdd)
-let iq = i(viq)
 let i5 = i(vi5)
 let idd = -i(vdd)
 let iref = i(vref)
@@ -56,7 +53,7 @@ let vbp = v(vbp)
 let vcm = v(vcm)
 let vcp = v(vcp)
 let vcn = v(vcn)
-wrdata {table} vdd iq i5 idd iref vbp vcm vcp vcn
+wrdata {table} vdd i5 idd iref vbp vcm vcp vcn
 .endc
 .end
 """
@@ -65,7 +62,7 @@ wrdata {table} vdd iq i5 idd iref vbp vcm vcp vcn
 def write_deck(folder, header, netlist, name="startup"):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), ramp=RAMP,
-                                v_iq=V_IQ, v_i5=V_I5, step=STEP, stop=STOP, table=f"{name}_wave.txt"))
+                                v_i5=V_I5, step=STEP, stop=STOP, table=f"{name}_wave.txt"))
     return deck
 
 
@@ -90,8 +87,8 @@ def figures(columns, iref):
     if abs(time[-1] - STOP) > 1e-3 * STOP:
         raise measure.MeasureError(f"the run ends at {time[-1]:g} s, not {STOP:g} s")
 
-    waves = {key: columns[key] for key in ("iq", "i5", "vbp", "vcm", "vcp", "vcn")}
-    waves["own"] = columns["idd"] - columns["iref"] - columns["iq"] - columns["i5"]
+    waves = {key: columns[key] for key in ("i5", "vbp", "vcm", "vcp", "vcn")}
+    waves["own"] = columns["idd"] - columns["iref"] - columns["i5"]
     times = {}
     for key in CURRENTS:
         times[key] = settle_time(time, waves[key], CURRENT_BAND * max(abs(waves[key][-1]), 1e-9))
@@ -105,11 +102,10 @@ def figures(columns, iref):
     vdd = columns["vdd"][-1]
     branches = bias.currents()
     scale = iref / bias.IREF
-    nominal = {"iq": branches["IQ"] * scale, "i5": branches["I5"] * scale, "own": bias.own_current() * scale}
+    nominal = {"i5": branches["I5"] * scale, "own": bias.own_current() * scale}
     settled = {key: float(waves[key][-1]) for key in CURRENTS}
     return {
         "settle_us": times[slowest] * 1e6,
-        "iq_ua": settled["iq"] * 1e6,
         "i5_ua": settled["i5"] * 1e6,
         "own_ua": settled["own"] * 1e6,
         "lowest_pct": min(settled[key] / nominal[key] for key in CURRENTS) * 100,

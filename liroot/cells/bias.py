@@ -6,7 +6,7 @@ from liroot.layout import guard, mirror
 from liroot.layout.magic import Cell, LayoutError, Rect, nm, subckt
 
 NAME = "bias"
-PORTS = ["IREF", "VBP", "VCM", "VCN", "VCP", "IQ", "I5", "VDD", "VSS"]
+PORTS = ["IREF", "VBP", "VCM", "VCN", "VCP", "I5", "VDD", "VSS"]
 GENERATOR = "liroot/cells/bias.py"
 
 NFET = "nfet_g5v0d10v5"
@@ -14,7 +14,6 @@ PFET = "pfet_g5v0d10v5"
 
 # currents
 IREF = 10e-6
-QUARTER = 5e-6
 LSB = 0.0978e-6
 I5_LSB = 15.5
 I5 = I5_LSB * LSB
@@ -28,11 +27,8 @@ SINK_FINGERS = {"NBP": 4, "NCP": 2, "NCM": 2, "N5": 1}
 SINK_NETS = {"IN": "NG", "NBP": "VBP", "NCP": "VCP", "NCM": "VCM", "N5": "PG", "VB": "IREF", "RAIL": "VSS"}
 STACK_FINGERS = 4
 
-# VBP diode and the quarter-scale current, units of the OTA's bias unit at 2.5 uA
-QUARTER_UNITS = {"PB": 1, "PIQ": round(QUARTER / sizing.OTA_BIAS_CURRENT)}
-QUARTER_CASCODE = (6, 4)
-QUARTER_FINGERS = {"PIQ": 4}
-QUARTER_NETS = {"IN": "VBP", "PIQ": "IQ", "VB": "VCP", "RAIL": "VDD"}
+# VBP diode: one OTA bias unit, fed 2.5 uA by NBP. The quarter-scale current comes from the gain DAC.
+VBP_DIODE = sizing.OTA_BIAS_UNIT
 
 # I5's fixed part and the feed of the VCN diode, units of 0.25 uA fed by N5
 FIXED_UNIT = (3, 3)
@@ -49,8 +45,6 @@ VCN_DIODE = (1, 20)
 MIRRORS = {
     "sink": (NFET, SINK_UNIT, SINK_UNITS, "NR", [name for name in SINK_UNITS if name != "NR"], SINK_CASCODE,
              SINK_FINGERS, SINK_NETS),
-    "quarter": (PFET, sizing.OTA_BIAS_UNIT, QUARTER_UNITS, "PB", ["PIQ"], QUARTER_CASCODE, QUARTER_FINGERS,
-                QUARTER_NETS),
     "fixed": (PFET, FIXED_UNIT, FIXED_UNITS, "PR", ["PI5", "PCN"], FIXED_CASCODE, FIXED_FINGERS, FIXED_NETS),
 }
 
@@ -60,8 +54,6 @@ def unit_current(name):
     sink = IREF / SINK_UNITS["NR"]
     if name == "sink":
         return sink
-    if name == "quarter":
-        return sink * SINK_UNITS["NBP"] / QUARTER_UNITS["PB"]
     if name == "fixed":
         return sink * SINK_UNITS["N5"] / FIXED_UNITS["PR"]
     raise KeyError(name)
@@ -69,14 +61,14 @@ def unit_current(name):
 
 def currents():
     """Nominal current of every branch from the unit ratios, in A."""
-    sink, quarter, fixed = (unit_current(name) for name in ("sink", "quarter", "fixed"))
+    sink, fixed = (unit_current(name) for name in ("sink", "fixed"))
     return {"VBP": sink * SINK_UNITS["NBP"], "VCP": sink * SINK_UNITS["NCP"], "VCM": sink * SINK_UNITS["NCM"],
             "PG": sink * SINK_UNITS["N5"], "VCN": fixed * FIXED_UNITS["PCN"],
-            "IQ": quarter * QUARTER_UNITS["PIQ"], "I5": fixed * FIXED_UNITS["PI5"]}
+            "I5": fixed * FIXED_UNITS["PI5"]}
 
 
 def own_current():
-    """Current the block draws from VDD besides IQ and I5, in A."""
+    """Current the block draws from VDD besides I5, in A."""
     branches = currents()
     return sum(branches[key] for key in ("VBP", "VCP", "VCM", "PG", "VCN"))
 
@@ -86,9 +78,9 @@ def i5_ratio():
     return SINK_UNITS["N5"] / SINK_UNITS["NR"] * FIXED_UNITS["PI5"] / FIXED_UNITS["PR"]
 
 
-# Lowest voltage on each pfet cascode's drain over the corners (biased_core runs): IQ sits on MNQ's
-# diode in sqrt_core, VCN on its own diode stack, I5 on IOUT.
-LOWEST_DRAIN = {"IQ": 1.3, "VCN": 1.75, "I5": sizing.V_IOUT}
+# Lowest voltage on each pfet cascode's drain over the corners (biased_core runs): VCN sits on its
+# own diode stack, I5 on IOUT.
+LOWEST_DRAIN = {"VCN": 1.75, "I5": sizing.V_IOUT}
 
 
 def pfet_cascodes(mirrors=None, lowest=None):
@@ -130,6 +122,9 @@ def netlist():
     for index in range(STACK_FINGERS):
         lines.append(f"XNB_{index} IREF IREF NG VSS {_kit(NFET)} w={_number(width)} l={_number(SINK_CASCODE[1])}")
 
+    lines.append("* VBP diode")
+    lines.append(f"XPB_0 VBP VBP VDD VDD {_kit(PFET)} w={_number(VBP_DIODE[0])} l={_number(VBP_DIODE[1])}")
+
     lines.append("* cascode gates")
     lines.append(f"XDP VCP VCP VDD VDD {_kit(PFET)} w={_number(VCP_DIODE[0])} l={_number(VCP_DIODE[1])}")
     lines.append(f"XDM VCM VCM VDD VDD {_kit(PFET)} w={_number(VCM_DIODE[0])} l={_number(VCM_DIODE[1])}")
@@ -140,11 +135,10 @@ def netlist():
 
 
 # layout, nm
-ROWS = {"sink": 3, "quarter": 3, "fixed": 3}
-DUMMIES = {"sink": "DUMMYB", "quarter": "DUMMYQ", "fixed": "DUMMYF"}
+ROWS = {"sink": 3, "fixed": 3}
+DUMMIES = {"sink": "DUMMYB", "fixed": "DUMMYF"}
 RIGHT_GAP = 1500      # sink's rail to the devices beside it
 DEVICE_GAP = 1200     # between the devices beside the sink
-MIRROR_GAP = 1000     # between the ring lines of the two pfet mirrors
 NWELL_GAP = 1500      # substrate ring to the n-well
 TRACK_START = 1500    # n-well ring to the first track over the pfet arrays
 TRACK_PITCH = 1000
@@ -322,58 +316,50 @@ def draw_into(cell, x, y, checks=None):
     _jumper(cell, "m3", rail_x, nring.y0, rail_x, rail.y1, VERTICAL)
     _stack(cell, rail_x, nring.y0, "m1", "m3")
 
-    # pfet group: I5's mirror, the quarter mirror and the two diodes in one n-well
+    # pfet group: I5's mirror, and the VBP, VCP and VCM diodes in a column beside it, in one n-well
     pfet_y = nring.y1 + guard.TAP_HALF + NWELL_GAP
     first_line = len(cell.lines)
     fixed = _draw_mirror(cell, checks, "fixed", x0, pfet_y)
-    quarter_x = fixed.ring.x1 + MIRROR_GAP - guard.NWELL_OVER_TAP
-    quarter = _draw_mirror(cell, checks, "quarter", quarter_x, pfet_y)
-    diode_y = quarter.ring.y1 + guard.RING_GAP
-    vcp_diode = _pfet_diode(cell, "DCP", VCP_DIODE, quarter.ring.x0 + 2 * guard.RING_GAP, diode_y)
-    vcm_diode = _pfet_diode(cell, "DCM", VCM_DIODE, vcp_diode.outline.x1 + 2 * guard.RING_GAP, diode_y)
+    # link tracks on metal 4 over the bottom rows of I5's mirror, which use metal 3 at most; the
+    # diodes stand above them
+    track_y = {net: fixed.ring.y0 + TRACK_START + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    column_x = fixed.ring.x1 + guard.RING_GAP
+    diode_y = track_y[TRACKS[-1]] + TRACK_PITCH
+    diodes = {}
+    for name, net, size in (("PB_0", "VBP", VBP_DIODE), ("DCP", "VCP", VCP_DIODE), ("DCM", "VCM", VCM_DIODE)):
+        diodes[net] = _pfet_diode(cell, name, size, column_x, diode_y)
+        diode_y = diodes[net].outline.y1 + 2 * guard.RING_GAP
     pfet_metal3 = cell.painted("m3", first_line)
-    pring = fixed.ring.union(quarter.ring)
-    for device in (vcp_diode, vcm_diode):
+    pring = fixed.ring
+    for device in diodes.values():
         pring = pring.union(device.outline.grow(guard.RING_GAP))
     guard.nwell_ring(cell, pring, "VDD")
 
-    # tracks on metal 4 over the bottom rows of the pfet arrays, which use metal 3 at most
-    track_y = {net: pring.y0 + TRACK_START + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    turn_y = track_y[TRACKS[-1]] + TRACK_PITCH
+    # I5's mirror's rail down to the n-well ring
+    rail_p = fixed.pins["RAIL"][1]
+    x_p = (rail_p.x0 + rail_p.x1) // 2
+    _jumper(cell, "m3", x_p, pring.y0, x_p, rail_p.y1, VERTICAL)
+    _stack(cell, x_p, pring.y0, "m1", "m3")
 
-    # pfet rails down to the n-well ring
-    for drawn in (fixed, quarter):
-        rail_p = drawn.pins["RAIL"][1]
-        x_p = (rail_p.x0 + rail_p.x1) // 2
-        _jumper(cell, "m3", x_p, pring.y0, x_p, rail_p.y1, VERTICAL)
-        _stack(cell, x_p, pring.y0, "m1", "m3")
-
-    # diodes: sources up to the ring, VCP to the quarter mirror's cascode gate pad, VCM over the mirror
-    for device in (vcp_diode, vcm_diode):
+    # diodes: the lowest one's source down to the ring, the others' up; drains on metal 3 down to the tracks
+    drains = {}
+    for net, device in diodes.items():
         source_x, source_y = _strip_via(cell, device, 0)
-        _jumper(cell, "m2", source_x, source_y, source_x, pring.y1)
-        _stack(cell, source_x, pring.y1, "m1", "m2")
-    vb_q = quarter.pins["VB"][1]
-    vb_x = (vb_q.x0 + vb_q.x1) // 2
-    # on metal 3, over the diode's own source wire
-    drain_x, drain_y = _strip_via(cell, vcp_diode, 1)
-    _stack(cell, drain_x, drain_y, "m2", "m3")
-    _jumper(cell, "m3", drain_x, drain_y, vb_x, drain_y, VERTICAL)
-    _jumper(cell, "m3", vb_x, vb_q.y0, vb_x, drain_y, VERTICAL)
-    vcm_x, vcm_y = _strip_via(cell, vcm_diode, 1)
-    _stack(cell, vcm_x, vcm_y, "m2", "m4")
-    _jumper(cell, "m4", vcm_x, vcm_y, vcm_x, turn_y, TRACK)
-    _stack(cell, vcm_x, turn_y, "m3", "m4")
+        ring_y = pring.y0 if net == "VBP" else pring.y1
+        _jumper(cell, "m2", source_x, source_y, source_x, ring_y)
+        _stack(cell, source_x, ring_y, "m1", "m2")
+        drain_x, drain_y = _strip_via(cell, device, 1)
+        _stack(cell, drain_x, drain_y, "m2", "m3")
+        drains[net] = (drain_x, drain_y)
 
     # stubs to the tracks: (net, x, y where the stub leaves its pin)
     below = [("VBP", sink.pins["NBP"][1]), ("VCP", sink.pins["NCP"][1]), ("VCM", sink.pins["NCM"][1]),
              ("PG", sink.pins["N5"][1])]
     below = [(net, (rect.x0 + rect.x1) // 2, rect.y0) for net, rect in below]
     below.append(("VCN", side["VCN_X"], side["VCN_LOW"]))
-    above = [("PG", fixed.pins["IN"][1]), ("VCP", fixed.pins["VB"][1]), ("VCN", fixed.pins["PCN"][1]),
-             ("VBP", quarter.pins["IN"][1]), ("VCP", vb_q)]
+    above = [("PG", fixed.pins["IN"][1]), ("VCP", fixed.pins["VB"][1]), ("VCN", fixed.pins["PCN"][1])]
     above = [(net, (rect.x0 + rect.x1) // 2, rect.y1) for net, rect in above]
-    above.append(("VCM", vcm_x, turn_y))
+    above += [(net, drain_x, drain_y) for net, (drain_x, drain_y) in drains.items()]
     for net, x_below, _ in below:
         for other, x_above, _ in above:
             if abs(x_below - x_above) < STUB_CLEAR and TRACKS.index(net) >= TRACKS.index(other):
@@ -395,17 +381,25 @@ def draw_into(cell, x, y, checks=None):
     for net, xs in reach.items():
         _jumper(cell, "m4", min(xs), track_y[net], max(xs), track_y[net], TRACK)
 
+    vdd_y = pring.y0 + TRACK_START + len(TRACKS) * TRACK_PITCH
+    _stack(cell, pring.x1, vdd_y, "m1", "m3")
+    vdd = Rect(pring.x1 - VERTICAL // 2, vdd_y - 1500, pring.x1 + VERTICAL // 2, vdd_y + 1500)
+    cell.box("m3", vdd)
+
+    def stub(net):
+        drain_x, drain_y = drains[net]
+        return ("m3", Rect(drain_x - VERTICAL // 2, track_y[net], drain_x + VERTICAL // 2, drain_y))
+
     pins = {
         "IREF": sink.pins["VB"],
-        "VBP": quarter.pins["IN"],
+        "VBP": stub("VBP"),
         "VCM": ("m3", Rect(sink.pins["NCM"][1].x0, sink.pins["NCM"][1].y0, sink.pins["NCM"][1].x1,
                            track_y["VCM"])),
         "VCN": ("m3", Rect(side["VCN_X"] - VERTICAL // 2, side["VCN_LOW"], side["VCN_X"] + VERTICAL // 2,
                            track_y["VCN"])),
-        "VCP": ("m3", Rect(vb_q.x0, vb_q.y0, vb_q.x1, drain_y)),
-        "IQ": quarter.pins["PIQ"],
+        "VCP": stub("VCP"),
         "I5": fixed.pins["PI5"],
-        "VDD": quarter.pins["RAIL"],
+        "VDD": ("m3", vdd),
         "VSS": sink.pins["RAIL"],
     }
     outline = nring.grow(guard.TAP_HALF).union(pring.grow(guard.NWELL_OVER_TAP))

@@ -78,6 +78,7 @@ PFET_KIND = "pfet_g5v0d10v5"
 UNIT_ELEMENTS = ["NX", "NBF"] + ["D1"] * D1_ELEMENTS + ["NGF"] * COPIES["NGF"]
 ARRAY_ROWS = len(UNIT_ELEMENTS)
 DUMMY_LENGTH = 1         # the array's dummies keep only the end elements' neighbouring gate edge
+PREFIX = "REF"           # of the array's instance names, apart from the offset DAC's in the extractor
 
 # PD and PO in two rows of three, bottom first, each device as (element, position in the stack);
 # the stacks run from VDD on the left to their drains on the right
@@ -228,7 +229,7 @@ def _bias(cell, x, y, w, l):
 def _draw(cell, x, y):
     """The block with its outline's lower left corner at (x, y) um: (outline, pins, checks)."""
     array = unit_array.draw(cell, x, y, ARRAY_ROWS, *ELEMENT_N[:2], ELEMENT_N[2], ARRAY_ROWS, 1, ring=False,
-                            dummy_length=DUMMY_LENGTH)
+                            dummy_length=DUMMY_LENGTH, prefix=PREFIX)
     outer_x0, outer_y0 = array.ring.x0, array.ring.y0
     rail_x = array.ring.x1
     array_top = array.ring.y1 - guard.RING_GAP

@@ -32,6 +32,7 @@ ROWS = UNITS + DIODE_UNITS
 GAPS = (15, 31)
 # a dummy keeps the end unit's neighbouring gate edge, which a short one does as well as a full one
 DUMMY_LENGTH = 1
+PREFIX = "OFF"   # of the array's instance names, apart from the reference's in the extractor
 
 
 def switches(k):
@@ -97,7 +98,6 @@ LINE_PITCH = 700
 VERTICAL = 400
 VIA1 = 260
 VIA2 = 280
-VIA3 = 320
 VCD_DROP = 400             # VCD's via stack below the bottom row's base
 POSITIONS = {"XSF": 0, "XSC": 1, "XSR": 2}
 
@@ -150,11 +150,6 @@ def _via2(cell, x, y, height=VIA2):
     cell.box("m2", Rect(x - 190, y - height // 2, x + 190, y + height // 2))
     cell.box("m3", Rect(x - VERTICAL // 2, y - VERTICAL // 2, x + VERTICAL // 2, y + VERTICAL // 2))
     cell.box("via2", Rect(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
-
-
-def _via3(cell, x, y):
-    cell.box("m4", Rect(x - VERTICAL // 2, y - VERTICAL // 2, x + VERTICAL // 2, y + VERTICAL // 2))
-    cell.box("via3", Rect(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
 
 
 def _centre(rect):
@@ -220,12 +215,13 @@ def _s_vertical(cell, x0, x1, y0, y1, breaks):
 def draw_into(cell, x, y):
     """Draw the DAC into cell with its outline's lower left corner at (x, y) um.
 
-    The lines, IOUT and GD are metal 3 verticals and VCD a metal 4 one, all open to the top edge; VSS is
-    the array's metal 3 over the ring's left side.
+    The lines are metal 3 verticals open to the top edge, where the decoder's lines come in from the right.
+    GD, VCD, IOUT and VSS (the array's metal 3 over the ring's left side) are metal 3 verticals open to the
+    bottom edge, which faces the extractor's routing band.
     """
     w, l, series = UNIT
     array = unit_array.draw(cell, x, y, UNITS, w, l, series, ROWS, 1, ring=False, diode=DIODE_UNITS, gaps=GAPS,
-                            rail="left", labels=True, dummy_length=DUMMY_LENGTH)
+                            rail="left", labels=True, dummy_length=DUMMY_LENGTH, prefix=PREFIX)
     left = array.ring.x1 - guard.RING_GAP + COLUMN_GAP
     lines = {line: left + FIRST_LINE + index * LINE_PITCH for index, line in enumerate(LINES)}
     iout_x = left + FIRST_LINE + len(LINES) * LINE_PITCH
@@ -264,36 +260,40 @@ def draw_into(cell, x, y):
     _via1(cell, _centre(drain), middle)
     _via2(cell, _centre(drain), middle, VIA1 + 60)
 
-    # VCD: the gate contact down below the bottom row and across to metal 4 over the switches' drains
+    # VCD: the gate contact down below the bottom row and across to metal 3 beside the switches' drains
     vcd_x = left + _centre(Cell("probe").device("SW", KIND, 0, 0, *SWITCH, 2).sd(1))
     vcd_y = bottom - VCD_DROP
     cell.box("m1", Rect(gate.x0, vcd_y - VIA1 // 2 - 30, gate.x0 + RISER, gate.y1))
     cell.box("m1", Rect(vcd_x - VIA1 // 2, vcd_y - VIA1 // 2 - 30, gate.x0 + RISER, vcd_y + VIA1 // 2 + 30))
     _via1(cell, vcd_x, vcd_y)
     _via2(cell, vcd_x, vcd_y, VIA1 + 60)
-    # taller on metal 3 for its least area
-    cell.box("m3", Rect(vcd_x - VERTICAL // 2, vcd_y - 320, vcd_x + VERTICAL // 2, vcd_y + 320))
-    _via3(cell, vcd_x, vcd_y)
 
     # one ring around the array, the switches and the cascode, with the array's tap bars
     ring = Rect(array.ring.x0, array.ring.y0, cascode.outline.x1 + guard.RING_GAP, array.ring.y1)
     guard.substrate_ring(cell, ring, "VSS", bars=array.bars)
     outline = ring.grow(guard.TAP_HALF)
 
-    # verticals up to the top edge
-    pins = {"GD": array.pins["G"], "VSS": array.pins["VSS"]}
+    # GD and VSS down to the bottom edge, over the ring's bottom side
+    pins = {}
+    for net, key in (("GD", "G"), ("VSS", "VSS")):
+        layer, rect = array.pins[key]
+        rect = Rect(rect.x0, outline.y0, rect.x1, rect.y1)
+        cell.box(layer, rect)
+        pins[net] = (layer, rect)
+    # the lines up to the top edge
     for line, line_x in lines.items():
         low = min(base + JOG_LEVEL[position] for k, base in enumerate(bases)
                   for position, (_, _, gate, _) in fingers(k)[0].items() if gate == line)
         rect = Rect(line_x - VERTICAL // 2, low - VERTICAL // 2, line_x + VERTICAL // 2, outline.y1)
         cell.box("m3", rect)
         pins[line] = ("m3", rect)
-    rect = Rect(iout_x - VERTICAL // 2, middle - VERTICAL // 2, iout_x + VERTICAL // 2, outline.y1)
+    # IOUT and VCD down to the bottom edge, under the cascode's drain and beside its gate
+    rect = Rect(iout_x - VERTICAL // 2, outline.y0, iout_x + VERTICAL // 2, middle + VERTICAL // 2)
     cell.box("m3", rect)
     pins["IOUT"] = ("m3", rect)
-    rect = Rect(vcd_x - VERTICAL // 2, vcd_y - VERTICAL // 2, vcd_x + VERTICAL // 2, outline.y1)
-    cell.box("m4", rect)
-    pins["VCD"] = ("m4", rect)
+    rect = Rect(vcd_x - VERTICAL // 2, outline.y0, vcd_x + VERTICAL // 2, vcd_y + VERTICAL // 2)
+    cell.box("m3", rect)
+    pins["VCD"] = ("m3", rect)
     return Block(outline, pins, {"unit_array": array.expected}, drawn)
 
 

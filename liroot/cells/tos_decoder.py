@@ -64,18 +64,20 @@ def netlist():
     return subckt(NAME, PORTS, lines, GENERATOR)
 
 
-# layout: two rows in one n-well, left to right; a search over orders found this one, which needs 15
-# track levels in the two channels
-ROWS = [["XC6", "XC10", "XC2", "XC1", "XR0", "XR2", "XR3", "XR1"],
-        ["XC5", "XC7", "XC11", "XC0", "XC4", "XC3", "XC8", "XC9"]]
-# every pin at the right edge, in the channel of the row named; the row lines come out of row 0
+# layout: two rows in one n-well, left to right. A search over orders with the pins at the right edge
+# found the reverse of this order (15 track levels in the two channels); with the pins at the left edge,
+# which faces the offset DAC's lines in the extractor, the reverse needs 16.
+ROWS = [["XR1", "XR3", "XR2", "XR0", "XC1", "XC2", "XC10", "XC6"],
+        ["XC9", "XC8", "XC3", "XC4", "XC0", "XC11", "XC7", "XC5"]]
+SIDE = "left"
+# every pin at the left edge, in the channel of the row named; the row lines come out of row 0
 PIN_ROWS = {"TOS0": 0, "TOS1": 1, "TOS2": 1, "TOS3": 0, "TOS4": 0, "FULL0": 0, "FULL2": 0, "COL0": 0,
             "COL1": 1, "COL2": 0, "COL4": 1, "COL5": 1, "COL6": 1}
 
 
 @dataclass
 class Block:
-    """Outline and pins (net: [(layer, Rect)], at the right edge) of the decoder drawn into a larger cell, in nm."""
+    """Outline and pins (net: [(layer, Rect)], at the left edge) of the decoder drawn into a larger cell, in nm."""
     outline: Rect
     pins: dict
     checks: dict = field(default_factory=dict)
@@ -101,7 +103,7 @@ def rows():
 
 def draw_into(cell, x, y):
     """Draw the decoder into cell with its outline's lower left at (x, y) um."""
-    drawn = logic.draw_rows(cell, rows(), x, y, sorted(PIN_ROWS.items()))
+    drawn = logic.draw_rows(cell, rows(), x, y, sorted(PIN_ROWS.items()), SIDE)
     return Block(drawn.outline, drawn.pins, {"logic": drawn.expected})
 
 

@@ -239,7 +239,9 @@ def _span(xs, edge=None):
     if x1 - x0 < TRACK_MIN:
         middle = (x0 + x1) // 2
         x0, x1 = middle - TRACK_MIN // 2, middle + TRACK_MIN // 2
-    return (x0, x1 if edge is None else max(x1, edge))
+    if edge is None:
+        return (x0, x1)
+    return (min(x0, edge), x1) if edge <= x0 else (x0, max(x1, edge))
 
 
 def _layout(cell, kind, dx, dy, prefix):
@@ -339,7 +341,9 @@ class RowPlan:
     levels: tuple     # per row, net: its track's level in the row's channel, 0 nearest the nfets
     risers: dict      # net: x of the metal 4 that joins its tracks in two rows
     pins: tuple       # (net, row) of every pin
-    right: int        # the outline's right edge, where the pins end
+    right: int        # the outline's right edge
+    left: int         # the outline's left edge
+    side: str         # the edge where the pins end, "left" or "right"
     counts: dict      # gate name: devices of each kind
 
 
@@ -413,12 +417,16 @@ def _pack(spans, below, row):
     return levels
 
 
-def plan_rows(rows, pins=()):
+def plan_rows(rows, pins=(), side="right"):
     """Tracks, levels and risers of gates in rows; see draw_rows."""
+    if side not in ("left", "right"):
+        raise LayoutError(f"pins end at the left or the right edge, not {side!r}")
     columns, counts = _members(rows)
     slot_x = _slot_x()
     widest = max(len(row) for row in columns)
     right = PFET_SHIFT + widest * COLUMN_PITCH + guard.RING_GAP + RING_TO_RING + MARGIN
+    left = min(PFET_SHIFT - guard.RING_GAP - RING_TO_RING, -guard.RING_GAP) - MARGIN
+    edge = right if side == "right" else left
 
     # every wire of every net, and which net's track must lie under which
     taps, below, wires = [], [], {}
@@ -466,9 +474,9 @@ def plan_rows(rows, pins=()):
     levels = []
     for row, here in enumerate(taps):
         spans = {net: _span(xs + ([risers[net]] if net in risers else []),
-                            right if (net, row) in pins else None) for net, xs in here.items()}
+                            edge if (net, row) in pins else None) for net, xs in here.items()}
         levels.append(_pack(spans, below[row], row))
-    return RowPlan(columns, tuple(levels), risers, pins, right, counts)
+    return RowPlan(columns, tuple(levels), risers, pins, right, left, side, counts)
 
 
 def _draw_rows(cell, plan, dx, dy):
@@ -505,8 +513,9 @@ def _draw_rows(cell, plan, dx, dy):
     p_ring = Rect(min(outer.x0, dx - guard.RING_GAP), dy - guard.RING_GAP,
                   max(outer.x1, dx + n_width + guard.RING_GAP), top)
     outline = p_ring.grow(MARGIN)
-    if outline.x1 != dx + plan.right:
+    if outline.x1 != dx + plan.right or outline.x0 != dx + plan.left:
         raise LayoutError("the nfet rows reach past the rings that the pins were planned to")
+    edge = outline.x1 if plan.side == "right" else outline.x0
 
     # every terminal to its rail or track, then the tracks, the risers and the pins
     vdd_y = bar if two else n_ring.y1
@@ -519,7 +528,7 @@ def _draw_rows(cell, plan, dx, dy):
                                rails[r], sides[r])
         for net, y in level_y.items():
             xs = reach[net] + ([dx + plan.risers[net]] if net in plan.risers else [])
-            x0, x1 = _span(xs, outline.x1 if (net, r) in plan.pins else None)
+            x0, x1 = _span(xs, edge if (net, r) in plan.pins else None)
             cell.box("m3", Rect(x0, y - TRACK // 2, x1, y + TRACK // 2))
     for net, x in plan.risers.items():
         ends = [track_y[r][plan.levels[r][net]] for r in range(2)]
@@ -527,19 +536,22 @@ def _draw_rows(cell, plan, dx, dy):
         for y in ends:
             _box(cell, "via3", dx + x, y, VIA3, VIA3)
     def at_edge(y):
-        return Rect(outline.x1 - PIN_LENGTH, y - TRACK // 2, outline.x1, y + TRACK // 2)
+        if plan.side == "right":
+            return Rect(outline.x1 - PIN_LENGTH, y - TRACK // 2, outline.x1, y + TRACK // 2)
+        return Rect(outline.x0, y - TRACK // 2, outline.x0 + PIN_LENGTH, y + TRACK // 2)
     for net, r in plan.pins:
         pins.setdefault(net, []).append(("m3", at_edge(track_y[r][plan.levels[r][net]])))
 
     guard.nwell_ring(cell, n_ring, "VDD", bars=(bar,) if two else ())
     guard.substrate_ring(cell, p_ring, "VSS")
 
-    # VSS on the substrate ring's right side, VDD up from the n-tap ring to metal 3 and out to the edge
-    pins["VSS"] = [("m1", Rect(p_ring.x1 - guard.M1_HALF, p_ring.y0 + 400,
-                               p_ring.x1 + guard.M1_HALF, p_ring.y0 + 1400))]
+    # VSS on the substrate ring's side at the pins' edge, VDD up from the n-tap ring to metal 3 and out to it
+    ring_x = p_ring.x1 if plan.side == "right" else p_ring.x0
+    pins["VSS"] = [("m1", Rect(ring_x - guard.M1_HALF, p_ring.y0 + 400, ring_x + guard.M1_HALF, p_ring.y0 + 1400))]
     half = RAIL_STACK // 2
-    cell.via_stack(Rect(n_ring.x1 - half, vdd_y - half, n_ring.x1 + half, vdd_y + half), "m1", "m3")
-    cell.box("m3", Rect(n_ring.x1 - half, vdd_y - TRACK // 2, outline.x1, vdd_y + TRACK // 2))
+    n_x = n_ring.x1 if plan.side == "right" else n_ring.x0
+    cell.via_stack(Rect(n_x - half, vdd_y - half, n_x + half, vdd_y + half), "m1", "m3")
+    cell.box("m3", Rect(min(n_x - half, edge), vdd_y - TRACK // 2, max(n_x + half, edge), vdd_y + TRACK // 2))
     pins["VDD"] = [("m3", at_edge(vdd_y))]
 
     total = sum(len(row) for row in columns)
@@ -547,7 +559,7 @@ def _draw_rows(cell, plan, dx, dy):
     return Row(outline, pins, {"VDD": n_ring, "VSS": p_ring}, expected)
 
 
-def draw_rows(cell, rows, x, y, pins=()):
+def draw_rows(cell, rows, x, y, pins=(), side="right"):
     """Draw gates in one row or two that share one n-well, the outline's lower left corner at (x, y) um.
 
     rows lists each row's gates from the left as (kind, name, {port: net}); the second row is drawn
@@ -555,10 +567,10 @@ def draw_rows(cell, rows, x, y, pins=()):
     the gate's name, an underscore and the gate's own device name, and a gate's inner nets are named
     the same way. Every net that reaches two terminals gets a metal 3 track in the channel of each
     row it is used in, and a metal 4 riser joins its tracks in two rows. pins lists (net, row): the
-    net's track in that row runs on to the right edge, where the pin is. VSS is on the substrate
-    ring's right side (metal 1), and VDD on metal 3 at the right edge.
+    net's track in that row runs on to the edge named by side, "right" or "left", where the pin is.
+    VSS is on the substrate ring's side at that edge (metal 1), and VDD on metal 3 at the edge.
     """
-    plan = plan_rows(rows, pins)
+    plan = plan_rows(rows, pins, side)
     taken = {fet.name for row in plan.columns for pair in row for fet in pair} & set(cell.devices)
     if taken:
         raise LayoutError(f"{cell.name} already holds {', '.join(sorted(taken))}")

@@ -50,6 +50,21 @@ DEVICES = {
                                         30, 440, 310, 50, 0, 605, 290, (("topc", 0),), False),
 }
 
+# Magic names a generated device's cell after a 30-bit hash of its parameters' values, and a second
+# device whose parameters hash the same is drawn over the first one's cell (seen in sqrt_extractor:
+# nfet_g5v0d10v5 w=4 l=8 and w=4 l=4 topc=0 both became ..._DR97WA). This names it after a 64-bit
+# FNV-1a hash of its keys and values instead, so equal parameters still share one cell.
+GENCELL_NAMES = [
+    "proc magic::get_gencell_hash {parameters} {",
+    "    set h 14695981039346656037",
+    "    foreach c [split $parameters {}] {",
+    "        scan $c %c v",
+    "        set h [expr {(($h ^ $v) * 1099511628211) & 0xFFFFFFFFFFFFFFFF}]",
+    "    }",
+    "    return [string toupper [format %016llx $h]]",
+    "}",
+]
+
 STRIP_NM = 230     # width of a source/drain metal strip
 GATE_CUT_NM = 40   # gate contact metal is l less this
 PITCH_EXTRA_NM = 290
@@ -280,7 +295,7 @@ class Cell:
                        f"port make"]
 
     def tcl(self, gds_path):
-        head = [
+        head = GENCELL_NAMES + [
             f"cellname rename (UNNAMED) {self.name}",
             "snap internal",
             "box 0 0 0 0",

@@ -1,7 +1,7 @@
 """Array of equal long-channel current units with their own drains and a gradient-cancelling order, and its check."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -278,6 +278,13 @@ def _diode_tie(cell, device):
     cell.box("m1", Rect(drain.x0, gate.y0, drain.x1, drain.y0 + 10))
 
 
+def check_prefix(prefix):
+    """A prefix of instance names: letters and digits, starting with a letter, or none."""
+    if not isinstance(prefix, str) or prefix and not (prefix[0].isalpha() and prefix.isalnum() and prefix.isascii()):
+        raise LayoutError(f"a prefix is letters and digits after a letter, not {prefix!r}")
+    return prefix
+
+
 def net_label(cell, text, layer, rect):
     """A label that names a net inside a block without making it a port."""
     if not text or any(c.isspace() for c in text):
@@ -286,14 +293,16 @@ def net_label(cell, text, layer, rect):
 
 
 def draw(cell, x, y, count, w, l, series, rows, columns, ring=True, diode=0, gaps=(), rail="right", labels=False,
-         dummy_length=None):
+         dummy_length=None, prefix=""):
     """Draw the array with its outline's lower left corner at (x, y) um; pins G, VSS and D0 onwards.
 
     diode units are interleaved with the code units (interleave()) and have their drains on G. gaps are the
     rows after which a tap bar crosses the ring. rail puts the VSS vertical over the ring's right or left
     side. labels names each drain pad's net D0 onwards without making it a port, for a block's check.
-    dummy_length draws the dummies shorter than the units (um).
+    dummy_length draws the dummies shorter than the units (um). prefix goes before every instance name
+    (U_0 becomes REFU_0 with prefix REF), so that two arrays can stand in one cell.
     """
+    check_prefix(prefix)
     check_parameters(count, w, l, series, rows, columns, diode)
     gaps = check_gaps(gaps, rows)
     if rail not in RAILS:
@@ -327,7 +336,7 @@ def draw(cell, x, y, count, w, l, series, rows, columns, ring=True, diode=0, gap
     dx, dy = nm(x) - outline_local.x0, nm(y) - outline_local.y0
 
     def place(name, local_x, local_y, fingers, length=l):
-        return cell.device(name, KIND, (local_x + dx) / 1000, (local_y + dy) / 1000, w, length, fingers)
+        return cell.device(prefix + name, KIND, (local_x + dx) / 1000, (local_y + dy) / 1000, w, length, fingers)
 
     pins = {}
     grid = []
@@ -416,6 +425,8 @@ def draw(cell, x, y, count, w, l, series, rows, columns, ring=True, diode=0, gap
                 "tolerance": TOLERANCE}
     if dummy_length is not None:
         expected["dummy_l"] = dummy_l
+    if prefix:
+        expected["prefix"] = prefix
     if diode:
         expected.update({"diode": diode, "spread": SPREAD})
     return UnitArray(outline, pins, ring_rect, grid, expected, order, diodes, [row_y + dy for row_y in row_ys],
@@ -457,6 +468,10 @@ def _expectation(expected):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise ValueError(f"spread must be a positive number, not {value!r}")
     values["spread"] = float(value)
+    try:
+        values["prefix"] = check_prefix(expected.get("prefix", ""))
+    except LayoutError as error:
+        raise ValueError(str(error)) from None
     return values
 
 
@@ -490,9 +505,12 @@ def inspect(gds_path, cell_name, expected):
         units = read_units(gds_path, cell_name)
     except UnitError as error:
         return [], [str(error)]
-    units = [unit for unit in units if unit.device in (UNIT, DIODE, DUMMY, SPARE)]
+    # the array's own instances, named without its prefix from here on
+    prefix = values["prefix"]
+    units = [replace(unit, device=unit.device[len(prefix):]) for unit in units
+             if unit.device.startswith(prefix) and unit.device[len(prefix):] in (UNIT, DIODE, DUMMY, SPARE)]
     if not units:
-        return [], [f"{cell_name}: no unit instances (U_INDEX) in the layout"]
+        return [], [f"{cell_name}: no unit instances ({prefix}U_INDEX) in the layout"]
     problems = []
 
     # counts
