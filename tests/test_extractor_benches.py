@@ -131,16 +131,15 @@ def test_deck_holds_the_bench(tmp_path, monkeypatch):
     monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
     deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc",
                                 [(0.1, 3.0), (2.5, 3.5)]).read_text()
-    assert "Xdut VIN IOUT IREF ISENSE VDD VSS sqrt_extractor" in deck
-    assert "TOS" not in deck and "TGAIN" not in deck
+    assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
+            "sqrt_extractor") in deck
     assert "alter vin dc = 2.5\nalter vout dc = 3.5\nop" in deck
     assert "let node_a = v(xdut.xfollower_a)" in deck
     assert "Iref VDD IREF {iref}" in deck
 
 
-def test_trim_pins_are_tied_once_the_extractor_has_them(tmp_path, monkeypatch):
+def test_every_trim_pin_is_tied(tmp_path, monkeypatch):
     monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
-    monkeypatch.setattr(follower_loop, "PORTS", sqrt_extractor.TRIMMED_PORTS)
     deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc", [(0.1, 3.0)]).read_text()
     assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
             "sqrt_extractor") in deck
@@ -157,7 +156,8 @@ def test_trim_pins_are_tied_once_the_extractor_has_them(tmp_path, monkeypatch):
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extractor")
     netlist = folder / "cells.spice"
-    names = ("quadratic_cell", "sqrt_core", "follower", "bias", "sqrt_extractor")
+    names = ("quadratic_cell", "sqrt_core", "follower", "bias", "logic_inv", "logic_nand2", "logic_nor2",
+             "logic_aoi21", "lsb_ref", "tos_decoder", "offset_dac", "gain_dac", "sqrt_extractor")
     netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names))
     return folder, netlist
 
@@ -173,20 +173,23 @@ def run_on_schematic(schematic, module, monkeypatch):
 
 
 def test_supply_against_the_branches(schematic, monkeypatch):
-    # at 2.5 V and R = 50 kOhm, i_in = 50 uA: the core's branches with IQ = 5 uA come to
-    # 5 + 50 + 50 + 12.5 + 4.17 + 5 + 20 + 5 = 151.67 uA; then IREF 10, the bias block's own
+    # at 2.5 V and R = 50 kOhm, i_in = 50 uA: the core's branches with IQ = 28 IG / 19 = 4.91 uA at gain
+    # code 8; then IREF 10; lsb_ref's IREF / 6 in its LSB feed's diode and output, and in its bias feed's
+    # diode, 10 into the bias block and IG = 3.33 into the gain DAC's diode (18.33); the bias block's own
     # 2.5 + 2.5 + 2.5 + 1.25 + 1.0 = 9.75, the OTA's 6 units of 2.5 and I5's fixed 1.5 uA
-    hand = sizing.core_supply(5e-6, 50e-6) * 1e6 + 10 + 9.75 + 15 + 1.5
-    assert hand == pytest.approx(187.9, abs=0.1)
+    reference = 3 * 10 / 6 + 10 + 10 / 3
+    hand = sizing.core_supply(28 / 19 * 10e-6 / 3, 50e-6) * 1e6 + 10 + reference + 9.75 + 15 + 1.5
+    assert hand == pytest.approx(205.6, abs=0.1)
     figures = run_on_schematic(schematic, "liroot.bench.supply", monkeypatch)
     assert figures["idd_ua"] == pytest.approx(hand, rel=0.02)
     assert figures["idd_vin_v"] == pytest.approx(2.5)
 
 
 def test_output_against_the_square_law(schematic, monkeypatch):
-    # iout = sqrt(i_in * I4) / 2 - I5's fixed part, with I4 = 4 IQ = 20 uA and 1.5 uA:
-    # 15.81 - 1.5 = 14.31 uA at 2.5 V and 3.16 - 1.5 = 1.66 uA at 0.1 V
+    # iout = sqrt(i_in * I4) / 2 - I5's fixed part + 16 offset units, with I4 = 4 IQ = 19.65 uA at gain
+    # code 8, I5's 1.5 uA and 16 x 10 uA / 102 = 1.569 uA at offset code 16, a net +0.069 uA:
+    # 15.67 + 0.07 = 15.74 uA at 2.5 V and 3.13 + 0.07 = 3.20 uA at 0.1 V
     figures = run_on_schematic(schematic, "liroot.bench.dc", monkeypatch)
-    assert figures["iout_fs_ua"] == pytest.approx(14.31, rel=0.03)
-    assert figures["iout_min_ua"] == pytest.approx(1.66, rel=0.1)
+    assert figures["iout_fs_ua"] == pytest.approx(15.74, rel=0.03)
+    assert figures["iout_min_ua"] == pytest.approx(3.20, rel=0.1)
     assert 0 < figures["ideal_trim_error_pct"] < 1.5

@@ -122,6 +122,22 @@ def synthetic(path, devices, taps, wells=()):
     return str(path)
 
 
+@pytest.mark.parametrize("x, counted", [(3.45, 1), (3.55, 0)])
+def test_within_counts_the_devices_whose_centres_lie_in_the_box(tmp_path, x, counted):
+    # a second nfet's centre at x + 0.5, against the box's right edge at 4 um
+    gds = synthetic(tmp_path / "within.gds", [("MN1", NFET, 0, 0), ("MN2", NFET, x, 0)], [(1.5, -1, 2, 2)])
+    expected = {"devices": {NFET: 1 + counted, PFET: 0}, "within": [-1, -1, 4, 2]}
+    assert logic.check_layout(gds, "top", expected) == []
+    assert logic.check_layout(gds, "top", dict(expected, devices={NFET: 2 - counted, PFET: 0})) != []
+
+
+@pytest.mark.parametrize("box", [[0, 0, 1], [2, 0, 1, 1], [0, 0, 1, "1"], "0 0 1 1"])
+def test_a_garbled_box_fails(tmp_path, box):
+    gds = synthetic(tmp_path / "box.gds", [("MN1", NFET, 0, 0)], [(1.5, -1, 2, 2)])
+    problems = logic.check_layout(gds, "top", {"devices": {NFET: 1, PFET: 0}, "within": box})
+    assert says(problems, "within must be a box")
+
+
 def reach_case(tmp_path, far):
     """An nfet at (0, 0) to (1, 1) um with a p-tap starting far - 1 um right of it, so its left edge is far away."""
     return synthetic(tmp_path / "reach.gds", [("MN1", NFET, 0, 0)], [(far, -1, far + 0.5, 2)])

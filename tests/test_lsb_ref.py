@@ -33,7 +33,7 @@ def manifest(built):
 
 def elements(gds):
     """The array's units of each element, read off the layout."""
-    units = [unit for unit in read_units(gds, NAME) if unit.device == unit_array.UNIT]
+    units = [unit for unit in read_units(gds, NAME) if unit.device == lsb_ref.PREFIX + unit_array.UNIT]
     found = {}
     for unit in units:
         found.setdefault(lsb_ref.UNIT_ELEMENTS[unit.index], []).append(unit)

@@ -157,7 +157,7 @@ OPERATING_POINT = """\
 operating point of the input pair and M5
 .include "{header}"
 .include "{netlist}"
-Xdut VIN IOUT IREF ISENSE VDD VSS follower_harness
+Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS follower_harness
 Vdd VDD 0 5.0
 Vss VSS 0 0
 Vin VIN 0 1.0

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -11,12 +12,6 @@ from liroot.bench.ngspice import SimulationError
 from liroot.cells import gain_dac, lsb_ref, offset_dac, sqrt_extractor, tos_decoder
 
 LSB = 0.098e-6
-
-
-@pytest.fixture
-def trimmed(monkeypatch):
-    """The extractor's ports once both DACs are placed in it."""
-    monkeypatch.setattr(follower_loop, "PORTS", sqrt_extractor.TRIMMED_PORTS)
 
 
 def ramp(lsb=LSB, start=8.4e-6):
@@ -101,7 +96,7 @@ def test_gain_steps_in_both_orders(first, second):
 
 # deck and tables
 
-def test_codes_outside_their_range_stop_the_bench(tmp_path, trimmed):
+def test_codes_outside_their_range_stop_the_bench(tmp_path):
     site = follower_loop.EXTRACTED
     for tos, tgain in ((32, 8), (-1, 8), (16, 16), (16, 3.0)):
         with pytest.raises(SimulationError, match="outside"):
@@ -110,16 +105,23 @@ def test_codes_outside_their_range_stop_the_bench(tmp_path, trimmed):
         follower_loop.code_pins(tos=31, tgain=16)
 
 
-def test_every_trim_pin_is_driven(tmp_path, trimmed):
+def test_every_trim_pin_is_driven(tmp_path):
     deck = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor",
                            follower_loop.EXTRACTED).read_text()
     for pin in follower_loop.TOS + follower_loop.TGAIN:
         assert deck.count(f"B{pin.lower()} {pin} VSS V = v(VDD, VSS)") == 1, pin
-    assert "dc vtcode 0 31 1" in deck and "dc vgcode 0 15 1" in deck
     assert "Vgcode GCODE 0 8" in deck
+    # 32 offset codes at 1 V, then 16 gain codes at each of two inputs, each its own op
+    assert deck.count("\nop\n") == 64
+    assert "alter vin dc = 1.0\nalter vtcode dc = 31\nalter vgcode dc = 8\nop" in deck
+    assert "alter vin dc = 2.0\nalter vtcode dc = 16\nalter vgcode dc = 15\nop" in deck
+    assert 'echo "point 63 $&node_a $&iout $&isense"' in deck
     quiet = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED,
                             name="quiet", gain=False).read_text()
-    assert "vgcode 0 15" not in quiet
+    assert quiet.count("\nop\n") == 32 and "alter vgcode dc = 15" not in quiet
+    again = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED,
+                            name="again", only=[3, 40]).read_text()
+    assert again.count("\nop\n") == 2 and "point 3 " in again and "point 40 " in again
 
 
 def test_bit_sources_give_each_code():
@@ -140,47 +142,59 @@ def test_mismatch_samples_are_told_by_their_header(tmp_path):
     assert not trim.is_mismatch_sample(header)
 
 
-def table(path, rows, names=("iout", "node_a"), first=0):
-    lines = [" ".join(("v-sweep",) + names)]
-    for code, values in enumerate(rows, first):
-        lines.append(" ".join(f"{value:.10e}" for value in (code,) + tuple(values)))
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def test_points_of_the_bench():
+    found = trim.points()
+    assert len(found) == 64 and found[0] == (1.0, 0, 8) and found[31] == (1.0, 31, 8)
+    assert found[32] == (0.5, 16, 0) and found[63] == (2.0, 16, 15)
+    assert len(trim.points(gain=False)) == 32
 
 
-def test_read_sweep_takes_a_whole_sweep(tmp_path):
-    path = table(tmp_path / "t.txt", [(8.4e-6 + 0.1e-6 * code, 1.0) for code in range(32)])
-    columns = trim.read_sweep(path, 32, ["iout", "node_a"], 1.0)
-    assert columns["iout"][31] == pytest.approx(11.5e-6)
-
-
-@pytest.mark.parametrize("damage, error", [
-    (lambda rows: rows[:31], "at least 32 are needed"),
-    (lambda rows: rows[:10] + [(rows[10][0], 0.7)] + rows[11:], "node A is off"),
+@pytest.mark.parametrize("vin, node_a, iout, working", [
+    (1.0, 1.099, 10e-6, True), (1.0, 1.101, 10e-6, False), (1.0, 0.899, 10e-6, False),
+    (1.0, 1.0, 39.9e-6, True), (1.0, 1.0, 40.1e-6, False), (1.0, 1.0, -40.1e-6, False),
 ])
-def test_read_sweep_refuses_a_short_or_false_sweep(tmp_path, damage, error):
-    rows = [(8.4e-6 + 0.1e-6 * code, 1.0) for code in range(32)]
-    path = table(tmp_path / "t.txt", damage(rows))
-    with pytest.raises((measure.MeasureError, SimulationError), match=error):
-        trim.read_sweep(path, 32, ["iout", "node_a"], 1.0)
+def test_a_false_point_just_past_each_bound(vin, node_a, iout, working):
+    assert trim.true_point(vin, node_a, iout) == working
 
 
-def test_read_sweep_refuses_codes_that_do_not_start_at_zero(tmp_path):
-    path = table(tmp_path / "t.txt", [(8.4e-6, 1.0)] * 32, first=1)
-    with pytest.raises(measure.MeasureError, match="not 0 to 31"):
-        trim.read_sweep(path, 32, ["iout", "node_a"], 1.0)
-
-
-def test_read_sweep_refuses_garbled_and_missing_tables(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text("v-sweep iout node_a\n0 8.4e-6 1.0\n1 garbled 1.0\n")
+def test_echoed_points_are_read_and_garbled_ones_fail():
+    log = "point 0 1.0 9.9e-06 4.1e-06\nnoise\npoint 31 1.0 1.1e-05 4.1e-06\n"
+    assert trim.parse_points(log, 32) == {0: (1.0, 9.9e-6, 4.1e-6), 31: (1.0, 1.1e-5, 4.1e-6)}
     with pytest.raises(measure.MeasureError, match="not numeric"):
-        trim.read_sweep(path, 32, ["iout", "node_a"], 1.0)
-    with pytest.raises(measure.MeasureError, match="missing"):
-        trim.read_sweep(tmp_path / "none.txt", 32, ["iout", "node_a"], 1.0)
-    table(path, [(1e-6, 1.0, 0.0)] * 32, names=("iout", "isense", "node_a"))
-    with pytest.raises(measure.MeasureError, match="not v-sweep iout node_a"):
-        trim.read_sweep(path, 32, ["iout", "node_a"], 1.0)
+        trim.parse_points("point 3 1.0 garbled 4.1e-06\n", 32)
+    with pytest.raises(measure.MeasureError, match="outside 0 to 31"):
+        trim.parse_points("point 32 1.0 1e-05 4.1e-06\n", 32)
+
+
+def test_a_point_without_a_working_solution_stops_the_bench(tmp_path, monkeypatch):
+    # every option set gives node A off vin at offset code 5, so no figure may come out
+    def fake(deck, table):
+        text = deck.read_text()
+        lines = []
+        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
+            lines.append(f"point {index} {0.5 if index == 5 else 1.0} 1e-05 4e-06")
+        deck.with_suffix(".log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(trim, "simulate", fake)
+    site = follower_loop.Site("follower", "A", "xdut.xfollower")
+    with pytest.raises(SimulationError, match="offset code 5, gain code 8"):
+        trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
+    # the later option sets ran point 5 alone
+    assert trim.parse_points((tmp_path / "trim3.log").read_text(), 32).keys() == {5}
+
+
+def test_points_missing_from_the_first_run_come_from_the_next(tmp_path, monkeypatch):
+    def fake(deck, table):
+        text = deck.read_text()
+        lines = []
+        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
+            false = deck.stem == "trim0" and index == 7
+            lines.append(f"point {index} 1.0 {-53e-6 if false else (9e-6 + 0.098e-6 * index)} 4e-06")
+        deck.with_suffix(".log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(trim, "simulate", fake)
+    site = follower_loop.Site("follower", "A", "xdut.xfollower")
+    result = trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
+    assert result["offset_step_ua"] == pytest.approx(0.098)
+    assert not (tmp_path / "trim2.sp").exists()
 
 
 def test_resistor_overflow_alone_does_not_void_a_run():
@@ -200,7 +214,7 @@ def schematic(tmp_path_factory):
     names = ("quadratic_cell", "sqrt_core", "follower", "bias", "logic_inv", "logic_nand2", "logic_nor2",
              "logic_aoi21", "lsb_ref", "tos_decoder", "offset_dac", "gain_dac")
     netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
-                       + sqrt_extractor.trimmed_netlist())
+                       + sqrt_extractor.netlist())
     return folder, netlist
 
 
@@ -221,14 +235,14 @@ def unit_current(folder, netlist):
     return float(value) / offset_dac.DIODE_UNITS
 
 
-def test_an_extractor_without_trim_pins_stops_the_bench(tmp_path):
-    assert "TOS0" not in sqrt_extractor.PORTS
+def test_an_extractor_without_trim_pins_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(follower_loop, "PORTS", ["VIN", "IOUT", "IREF", "ISENSE", "VDD", "VSS"])
     with pytest.raises(SimulationError, match="no trim pins TOS0"):
         trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED)
 
 
-def test_step_and_range_against_the_unit_current(schematic, monkeypatch, trimmed):
-    # the bench's figures in this process, where the extractor has its trim pins, with signoff's tt header
+def test_step_and_range_against_the_unit_current(schematic, monkeypatch):
+    # the bench's figures in this process, with signoff's tt header
     folder, netlist = schematic
     run = folder / "run"
     run.mkdir()
@@ -256,8 +270,10 @@ def test_decoder_and_switches_turn_on_the_first_units():
         assert on == list(range(code)), code
 
 
-def test_trimmed_netlist_holds_both_dacs():
-    text = sqrt_extractor.trimmed_netlist()
+def test_netlist_holds_both_dacs():
+    text = sqrt_extractor.netlist()
     assert "Xref IREF GD IB IG VDD VSS lsb_ref" in text
+    assert "Xbias IB VBP VCM VCN VCP IOUT VDD VSS bias" in text
+    assert sqrt_extractor.PORTS[4:13] == offset_dac.TOS + gain_dac.TGAIN
     assert "Xgain TGAIN0 TGAIN1 TGAIN2 TGAIN3 IG IQ VCP VDD VSS gain_dac" in text
     assert lsb_ref.feeds()["IB"] == pytest.approx(10e-6)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from liroot import measure
-from liroot.bench import follower_loop as loop
+from liroot.bench import extractor, follower_loop as loop
 from liroot.bench.ngspice import SimulationError, run_bench, simulate
 from liroot.cells import offset_dac
 
@@ -20,8 +20,12 @@ TGAIN_CODES = 2 ** loop.TGAIN_BITS
 # ISENSE is one M6 unit of twelve
 SENSE_RATIO = 12
 
-# Mismatch samples run the offset sweep alone: their rows read only its figures, and the gain sweeps would
+# Mismatch samples run the offset codes alone: their rows read only their figures, and the gain codes would
 # double the bench's time.
+#
+# Every code has an operating point of its own, solved afresh: a DC sweep over the code source carries
+# each solution on to the next code, and on the extracted extractor with mismatch it stepped into false
+# points (node A at 7 V, or iout at -53 uA with node A on vin) where several bits turn at once.
 DECK = """\
 Liroot sqrt_extractor trim
 {header}
@@ -34,26 +38,24 @@ Vgcode GCODE 0 {tgain}
 {bits}
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-dc vtcode 0 {tos_last} 1
-let code = v(tcode)
-let iout = -i(vout)
-let node_a = {node}
-wrdata {name}_offset.txt iout node_a
-{gain_sweeps}
+{points}
 .endc
 .end
 """
 
-GAIN_SWEEP = """\
+POINT = """\
 alter vin dc = {vin}
-dc vgcode 0 {tgain_last} 1
+alter vtcode dc = {tos}
+alter vgcode dc = {tgain}
+op
+let node_a = {node}
 let iout = -i(vout)
 let isense = i(vsense)
-let node_a = {node}
-wrdata {name}_gain{index}.txt iout isense node_a"""
+echo "point {index} $&node_a $&iout $&isense\""""
+
+# No working state of the block carries this much output current at vin = 1 V or 2 V, where the root, I5
+# and the whole offset range come to about 20 uA; a point beyond it is a false solution of the solver.
+IOUT_BOUND = 40e-6
 
 
 def bit_sources(pins, node):
@@ -65,35 +67,37 @@ def bit_sources(pins, node):
     return "\n".join(lines)
 
 
-def write_deck(folder, header, netlist, top, site, name="trim", options="", tos=loop.TOS_CODE,
-               tgain=loop.TGAIN_CODE, gain=True):
+def points(tos=loop.TOS_CODE, tgain=loop.TGAIN_CODE, gain=True):
+    """(vin, offset code, gain code) of every operating point: all offset codes at vin = 1 V and the gain
+    code tgain, then, with gain, all gain codes at each input of VIN_GAIN and the offset code tos."""
     loop.code_bits(tos, loop.TOS_BITS, "offset")
     loop.code_bits(tgain, loop.TGAIN_BITS, "gain")
+    found = [(VIN_OFFSET, code, tgain) for code in range(TOS_CODES)]
+    if gain:
+        found += [(vin, tos, code) for vin in VIN_GAIN for code in range(TGAIN_CODES)]
+    return found
+
+
+def write_deck(folder, header, netlist, top, site, name="trim", options="", tos=loop.TOS_CODE,
+               tgain=loop.TGAIN_CODE, gain=True, only=None):
+    """The deck of every point, or of the points whose indices are in only."""
+    wanted = points(tos, tgain, gain)
     missing = [pin for pin in loop.TOS + loop.TGAIN if pin not in loop.trim_pins()]
     if missing:
         raise SimulationError(f"{top} has no trim pins {' '.join(missing)}: its DACs are not placed in it")
-    sweeps = [f"alter vtcode dc = {tos}"] if gain else []
-    sweeps += [GAIN_SWEEP.format(vin=vin, tgain_last=TGAIN_CODES - 1, node=site.vector(), name=name, index=index)
-               for index, vin in enumerate(VIN_GAIN) if gain]
+    lines = [POINT.format(vin=vin, tos=code, tgain=gain_code, node=site.vector(), index=index)
+             for index, (vin, code, gain_code) in enumerate(wanted) if only is None or index in only]
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(header=loop.include(header), netlist=loop.include(netlist), options=options,
                                 fixture=loop.fixture(top, VIN_OFFSET, codes=""), tos=tos, tgain=tgain,
                                 bits=bit_sources(loop.TOS, "TCODE") + "\n" + bit_sources(loop.TGAIN, "GCODE"),
-                                tos_last=TOS_CODES - 1, node=site.vector(), name=name, gain_sweeps="\n".join(sweeps)))
+                                points="\n".join(lines)))
     return deck
 
 
-def read_sweep(path, codes, names, vin):
-    """The columns of one code sweep, checked: every code once, in order, and node A on vin."""
-    columns = measure.read_table(path, min_rows=codes)
-    if list(columns) != ["v-sweep"] + names:
-        raise measure.MeasureError(f"{path}: columns {' '.join(columns)}, not v-sweep {' '.join(names)}")
-    if len(columns["v-sweep"]) != codes or np.any(np.abs(columns["v-sweep"] - np.arange(codes)) > 1e-6):
-        raise measure.MeasureError(f"{path}: the codes are not 0 to {codes - 1}")
-    wrong = np.flatnonzero(np.abs(columns["node_a"] - vin) > loop.FALSE_POINT)
-    if wrong.size:
-        raise SimulationError(f"{path}: node A is off vin = {vin:g} V at code {int(wrong[0])}")
-    return columns
+def true_point(vin, node_a, iout):
+    """Whether an operating point is the block's working one: node A on vin and iout within IOUT_BOUND."""
+    return abs(node_a - vin) <= loop.FALSE_POINT and abs(iout) <= IOUT_BOUND
 
 
 def offset_figures(iout, iref):
@@ -132,26 +136,45 @@ def gain_figures(i4):
 
 
 def figures(folder, header, netlist, iref, gain=True, top=None, site=None):
-    """The bench's figures, from one run where node A follows vin at every point."""
+    """The bench's figures, each point from the first option set that gives its working operating point."""
     if top is None:
         top, site = loop.bench_site()
-    failures = []
+    wanted = points(gain=gain)
+    kept, failures = {}, []
     for number, options in enumerate(loop.OPTION_SETS):
         name = f"trim{number}"
-        deck = write_deck(folder, header, netlist, top, site, name, options, gain=gain)
+        only = [index for index in range(len(wanted)) if index not in kept]
+        deck = write_deck(folder, header, netlist, top, site, name, options, gain=gain, only=only)
         try:
-            simulate(deck, f"{name}_offset.txt")
-            offset = read_sweep(folder / f"{name}_offset.txt", TOS_CODES, ["iout", "node_a"], VIN_OFFSET)
-            gains = [read_sweep(folder / f"{name}_gain{index}.txt", TGAIN_CODES, ["iout", "isense", "node_a"], vin)
-                     for index, vin in enumerate(VIN_GAIN) if gain]
+            simulate(deck, f"{name}_points.txt")
         except SimulationError as error:
             failures.append(str(error))
             continue
-        result = offset_figures(offset["iout"], iref)
-        if gain:
-            result |= gain_figures(quarter_currents(*[(sweep["iout"], sweep["isense"]) for sweep in gains]))
-        return result
-    raise SimulationError(f"no option set gave a run on the input: {failures[-1]}")
+        for index, (node_a, iout, isense) in parse_points(deck.with_suffix(".log").read_text(), len(wanted)).items():
+            if index in only and true_point(wanted[index][0], node_a, iout):
+                kept[index] = (iout, isense)
+        if len(kept) == len(wanted):
+            break
+    missing = [index for index in range(len(wanted)) if index not in kept]
+    if missing:
+        vin, code, gain_code = wanted[missing[0]]
+        why = f" ({failures[-1]})" if failures else ""
+        raise SimulationError(f"no option set gave the working point at vin = {vin:g} V, offset code {code}, "
+                              f"gain code {gain_code}, nor at {len(missing) - 1} more{why}")
+    result = offset_figures([kept[index][0] for index in range(TOS_CODES)], iref)
+    if gain:
+        sweeps = []
+        for number in range(len(VIN_GAIN)):
+            first = TOS_CODES + number * TGAIN_CODES
+            rows = [kept[index] for index in range(first, first + TGAIN_CODES)]
+            sweeps.append(([iout for iout, _ in rows], [isense for _, isense in rows]))
+        result |= gain_figures(quarter_currents(*sweeps))
+    return result
+
+
+def parse_points(log, count):
+    """{index: (node A, iout, isense)} from the lines a deck echoed, or MeasureError for a garbled line."""
+    return extractor.parse_points(log, count)
 
 
 def measure_figures(folder, header, netlist):

@@ -158,9 +158,12 @@ def _route_out(cell, layer, rect, outline, x_to):
     raise LayoutError(f"no way out of its block for the pin {rect} on {layer}")
 
 
-def _merge(checks, more):
+def _merge(checks, more, outline=None):
+    """Add a block's check expectations; a logic check given the block's outline counts only its devices."""
     for name, expected in more.items():
         for each in expected if isinstance(expected, list) else [expected]:
+            if name == "logic" and outline is not None:
+                each = dict(each, within=[outline.x0 / 1000, outline.y0 / 1000, outline.x1 / 1000, outline.y1 / 1000])
             checks.setdefault(name, []).append(each)
 
 
@@ -229,11 +232,11 @@ def draw():
     _merge(checks, dac.checks)
     right_x = _grid(dac.outline.x1 + BLOCK_GAP)
     gain = gain_dac.draw_into(cell, right_x / 1000, gain_y / 1000)
-    _merge(checks, gain.checks)
+    _merge(checks, gain.checks, gain.outline)
     decoder_probe = tos_decoder.draw_into(Cell("probe"), 0, 0)
     decoder_y = (dac.outline.y1 - decoder_probe.outline.height) // 10 * 10
     decoder = tos_decoder.draw_into(cell, right_x / 1000, decoder_y / 1000)
-    _merge(checks, decoder.checks)
+    _merge(checks, decoder.checks, decoder.outline)
     over_gain = _levels(OVER_GAIN, gain.outline.y1 + TRACK_CLEAR + TRACK // 2)
     if max(over_gain.values()) + TRACK // 2 + TRACK_CLEAR > decoder.outline.y0:
         raise LayoutError("the tracks over the gain DAC reach the decoder")

@@ -638,10 +638,22 @@ def _kind_counts(counts, what):
     return counts
 
 
+def _within(expected):
+    """The box (x0, y0, x1, y1) in um that holds the checked devices, or None for the whole cell."""
+    box = expected.get("within")
+    if box is None:
+        return None
+    if (not isinstance(box, (list, tuple)) or len(box) != 4
+            or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in box)
+            or not (box[0] < box[2] and box[1] < box[3])):
+        raise ValueError(f"within must be a box [x0, y0, x1, y1] in um, not {box!r}")
+    return tuple(float(v) for v in box)
+
+
 def _expected_counts(expected):
     """The device counts of the whole cell, and of each gate where the cell holds gates in rows."""
-    if set(expected) - {"devices", "gates"}:
-        raise ValueError(f"unknown keys {', '.join(sorted(set(expected) - {'devices', 'gates'}))}")
+    if set(expected) - {"devices", "gates", "within"}:
+        raise ValueError(f"unknown keys {', '.join(sorted(set(expected) - {'devices', 'gates', 'within'}))}")
     counts = _kind_counts(expected["devices"], "devices")
     gates = expected.get("gates", {})
     if not isinstance(gates, dict) or "gates" in expected and not gates:
@@ -663,10 +675,13 @@ def inspect(gds_path, cell_name, expected):
     "gates": {gate name: counts of the same form}, each gate's devices being those named after it with
     an underscore. Devices are the top cell's generator instances that carry a name (GDS property 61).
     An nfet needs a p-tap (tap outside the n-well) and a pfet an n-tap (tap in the n-well) within
-    REACH_UM of every point of its outline.
+    REACH_UM of every point of its outline. With "within": [x0, y0, x1, y1] (um) the checked devices are
+    those whose centres lie in that box, as for a block drawn into a larger cell; taps count anywhere
+    within reach.
     """
     try:
         counts, gates = _expected_counts(expected)
+        within = _within(expected)
     except (AttributeError, KeyError, TypeError, ValueError) as error:
         return [], [f"{cell_name}: unreadable expectation {expected!r} ({error})"]
     try:
@@ -678,8 +693,14 @@ def inspect(gds_path, cell_name, expected):
     for instance in cell.each_inst():
         name = instance.property(INSTANCE_NAME)
         kind = _kind_of(instance)
-        if name is not None and kind is not None:
-            devices.append((str(name), kind, instance.bbox().to_dtype(layout.dbu)))
+        if name is None or kind is None:
+            continue
+        box = instance.bbox().to_dtype(layout.dbu)
+        if within is not None:
+            x, y = (box.left + box.right) / 2, (box.bottom + box.top) / 2
+            if not (within[0] <= x <= within[2] and within[1] <= y <= within[3]):
+                continue
+        devices.append((str(name), kind, box))
     devices.sort()
 
     problems = []
@@ -692,6 +713,10 @@ def inspect(gds_path, cell_name, expected):
     tap = db.Region(cell.begin_shapes_rec(tap_index)) if tap_index is not None else db.Region()
     well = db.Region(cell.begin_shapes_rec(well_index)) if well_index is not None else db.Region()
     scale = layout.dbu
+    if within is not None:
+        # only taps and wells within reach of the box matter, which keeps a large cell's check short
+        reach = db.Region(db.DBox(*within).enlarged(REACH_UM + 1, REACH_UM + 1).to_itype(scale))
+        tap, well = tap & reach, well & reach
     taps = {PFET: _boxes(tap & well) * scale, NFET: _boxes(tap - well) * scale}
     well_name = {PFET: "n-tap", NFET: "p-tap"}
 

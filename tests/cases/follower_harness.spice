@@ -1,5 +1,6 @@
 * follower and sqrt_core with ideal bias sources, in the extractor's port order
-.subckt follower_harness VIN IOUT IREF ISENSE VDD VSS
+* the trim pins are the extractor's ports, but the harness has no DACs and leaves them open
+.subckt follower_harness VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS
 Xfollower VIN IIN VBP VDD VSS follower
 Xcore IIN IQ IOUT VCM VCN VCP VDD VSS ISENSE sqrt_core
 
