@@ -280,9 +280,8 @@ second review) and the case stays open under ``open:cell:dsm1``.
      - The modulator must force its output to code 0 while the current in
        M6 is below about 0.5 uA (25 mV at the input), and its zero-input
        cases run on trimmed mismatch samples as well as at typical.
-     - ``open:cell:dsm1``, with the current sense (port ISENSE) in
-       ``open:cell:sqrt_extractor``, because ISENSE is a port of the
-       extractor and the built ``sqrt_core`` has no sense unit yet
+     - ``open:cell:dsm1``; the current sense it needs (port ISENSE, one M6
+       unit in ``sqrt_core``) is built
    * - Nothing pulls the integrator plate down at zero input, and recovery
        was planned at the typical corner only.
      - The feedback source can only add charge, so while the extractor
@@ -509,7 +508,7 @@ The trims
 =========
 
 Findings 13, 16 and 18 of the plan's second review concern the offset DAC.
-Their failing cases are from the plan, not reproduced here. The last three rows
+Their failing cases are from the plan, not reproduced here. The last five rows
 were found while the trims were designed, each with the run named.
 
 .. list-table::
@@ -540,19 +539,19 @@ were found while the trims were designed, each with the run named.
        (Trims, section Offset DAC).
      - The decoder's bench ``decoder`` (row ``decoder_truth``, all 32 codes at
        five corners), a test of the decoder and switches at all 32 codes, and
-       the trim bench at every code once the DACs are placed
-       (``open:cell:sqrt_extractor``)
+       the trim bench at every code on the extracted extractor (our row
+       ``offset_least_step``, at least 0.09 uA, 0.0973 uA at worst over the
+       corners)
    * - The offset DAC needed 71 to 80 % packing in 7,000 um2.
      - 31 units of 4 x 0.5/19 with dummies take about 4,500 um2 as the
        generator draws them, before decoder, cascodes and wiring.
      - medium
      - Budget 9,000 um2, total 36,000 um2. The chosen unit is 5 x 0.5/19 and
        the DAC's diode of 17 units shares the array. With short dummies the
-       DAC is 7,672 um2 and its decoder 601 um2, and the four trims' cells
-       with the extractor come to 37,756 um2, which the present floorplan
-       cannot hold (Trims, section Placing the DACs).
-     - The blocks' printed areas, the locked ``area`` row, and
-       ``open:cell:sqrt_extractor``
+       DAC is 7,758 um2 and its decoder 620 um2 in sign-off, and the
+       extractor with all four trims' cells is 39,557 um2 (Trims, section
+       Floorplan).
+     - The blocks' printed areas and the locked ``area`` row
    * - The bias block's input mirror is too coarse for the LSB.
      - Its eight units of 4/3 at 1.25 uA run near weak inversion. Their mean
        alone moves by about 0.7 % (one sigma, from the kit's 8.2 mV.um over
@@ -579,9 +578,33 @@ were found while the trims were designed, each with the run named.
        Newton step whose res_xhigh_po body expression overflowed, which the
        bench's error scan took as a failed run.
      - low
-     - The trim bench sweeps the codes with DC analysis, skips the gain
-       sweeps in mismatch samples, and passes that one message when it
-       names the resistor's body source. Node A must still follow vin at
-       every code.
+     - The trim bench skips the gain codes in mismatch samples, and passes
+       that one message when it names the resistor's body source. Node A
+       must still follow vin at every code.
      - ``tests/test_trim_bench.py`` (the message alone, the message on
        another source, and with another error)
+   * - A DC sweep of the code source steps into false points on the
+       extracted extractor.
+     - In mismatch sample 25 the sweep gave node A at 7.07 V at every code
+       in one solver setting, and iout at -53 uA with node A on vin at
+       codes 20 to 26 in another, so the step read 64 uA
+       (``signoff sim signoff/sqrt_extractor.toml trim``).
+     - high
+     - Every code gets an operating point of its own, kept only with node A
+       within 0.1 V of vin and iout within 40 uA, and missing points are run
+       again with the next setting. Sample 25 still has no trustworthy
+       solution and stays open (Trims, section Results).
+     - ``tests/test_trim_bench.py`` (each bound just past its limit, a point
+       without a working solution, a point taken from the next setting), and
+       ``offset_trim_step_mc`` in the pending list
+   * - Magic draws two different devices into one cell when their
+       parameter values hash alike.
+     - In ``sqrt_extractor`` the follower's nfet dummies (4/8) and the
+       offset DAC's cascode (4/4, gate contacts below only) both became
+       ``..._DR97WA``, which failed drc at both places while each block
+       passed alone.
+     - high
+     - ``liroot.layout.magic`` names a device's cell by a 64-bit hash of its
+       parameters' keys and values.
+     - ``tests/test_magic.py`` (the same pair of devices gets two cells, and
+       a repeated device shares one), and drc of the extractor

@@ -143,102 +143,224 @@ NGF, two elements of D1, sinks IREF / 3 from a diode of 19 pfet units of
 cascode (4 x 3/4, gate VCP) into IQ, and bit b adds 2^b units through a pfet
 switch driven by an inverter. The quarter-scale current runs from 3.51 uA at
 code 0 to 6.14 uA at code 15, so I4 from 14.0 to 24.6 uA in steps of 0.70 uA.
-Once the gain DAC is placed, the bias block no longer makes a quarter-scale current
-of its own (its layout without one is in the history, commit bd44db9).
+The gain DAC replaces the bias block's own quarter-scale copy, which the block
+no longer has.
 
 The trim bench
 ==============
 
-Bench ``trim`` runs the extracted extractor at vin = 1 V and IOUT = 3.0 V. A DC
-sweep of a code source drives TOS through behavioural bit sources, so all 32
-codes run in one ngspice process on one mismatch sample. It prints
-``offset_step_ua`` (largest change between adjacent codes), ``offset_range_ua``
-(half the change from code 0 to 31), the least step, the mean LSB and the
-chain's error against IREF / 102. At the corners it also sweeps TGAIN at
-vin = 0.5 V and 2.0 V with offset code 16 and prints I4 at codes 0 and 15 and
-the largest and least step. I4 comes from the slope of iout against
-sqrt(i_in), with i_in = 12 ISENSE, since iout = sqrt(I4 i_in)/2 + const, so it
-is the I4 the transfer sees. Mismatch samples skip the gain sweeps, which
-would double the bench's time and feed no row of theirs.
+Bench ``trim`` runs the extracted extractor at vin = 1 V and IOUT = 3.0 V.
+Behavioural bit sources drive TOS and TGAIN from two code sources, and each
+code gets an operating point of its own (``alter`` and ``op``), all in one
+ngspice process on one mismatch sample. It prints ``offset_step_ua`` (largest
+change between adjacent codes), ``offset_range_ua`` (half the change from code
+0 to 31), the least step, the mean LSB and the chain's error against
+IREF / 102. At the corners it also runs the 16 gain codes at vin = 0.5 V and
+2.0 V with offset code 16 and prints I4 at codes 0 and 15 and the largest and
+least step. I4 comes from the slope of iout against sqrt(i_in), with
+i_in = 12 ISENSE, since iout = sqrt(I4 i_in)/2 + const, so it is the I4 the
+transfer sees. Mismatch samples skip the gain codes, which would double the
+bench's time and feed no row of theirs.
 
-We used a DC sweep and not ``alterparam`` with ``reset`` and one ``op`` a
-code. Under the kit's start-up (``ngbehavior=hsa``) every solution of the
-extractor starts with dynamic gmin stepping, about 1 s on the schematic, and
-an ``op`` after ``reset`` also parses the circuit again. The kit's
+A point counts only on the block's working solution, with node A within
+0.1 V of vin and iout within 40 uA. Points that miss either are run again
+with the follower's next solver setting, and the bench stops with an error
+when a point has no working solution under any of them. The kit's
 res_xhigh_po squares a voltage in its body expression, which overflows when a
 Newton step lands far outside the rails, and ngspice prints an error for the
 step it then rejects. ``liroot.measure.simulator_errors`` passes that one
-message when it names the resistor's body source, and the bench still
-requires node A on vin at every code.
+message when it names the resistor's body source.
+
+We first swept the code source with one DC analysis, which carries each
+solution on to the next code and was about four times faster on the
+schematic. On the extracted extractor with mismatch it stepped into false
+points where several bits turn at once: node A at 7.07 V in sample 25, and
+iout at -53 uA with node A on vin in another run of the same sample
+(``signoff sim signoff/sqrt_extractor.toml trim``, 40 samples). The bench now
+takes 70 s a sample and 104 s at a corner, measured outside signoff on the
+same netlist.
 
 On the schematic at tt (``tests/test_trim_bench.py``) the step is 0.0981 uA
 and the range 1.520 uA. One unit's current from the DAC's own operating point
 (the diode feed over 17) is 0.0981 uA, and the test holds the step within 2 %
 of it and the range within 2 % of 15.5 times it.
 
-Placing the DACs
-================
+Floorplan
+=========
 
-The four cells are laid out and pass drc, lvs and pex on their own
-(``signoff run signoff/sqrt_extractor.toml``), but they are not placed in
-``sqrt_extractor`` yet, so the extractor has no trim pins and the trim bench
-stops with an error on it. Its rows stay open in the pending list, and the
-extractor keeps the bias block's fixed quarter-scale copy until the gain DAC
-replaces it.
+The trims sit over the extractor's first layout. ``lsb_ref`` stands over the
+follower in the left column. Over it and over the core runs a band of seven
+metal 4 tracks (VSS, VDD, IB, IOUT, IG, GD and IREF), and the offset DAC sits
+on the band at the left edge. The DAC's lines come out of its top edge at its
+right end, and the decoder stands beside them with its pins on its left edge,
+2.6 um away, so each line crosses the gap on metal 4. The gain DAC sits over
+the core under the decoder, on a second band of five tracks (IG, VSS, VDD, IQ
+and VCP). Its VCP, IQ, VDD and VSS leave its top edge and come down its right
+side to that band, and every band reaches the channel of metal 3 verticals
+between the left column and the core. IB runs down the block's left edge to
+the bias block's IREF, and the decoder's VDD and VSS come down the gap to the
+gain DAC's.
 
-.. list-table:: Areas of the trims' cells (``signoff run signoff/sqrt_extractor.toml``)
+The offset DAC's GD, VCD, IOUT and VSS leave its bottom edge into the band.
+Via stacks between metal 3 and metal 4 are no wider than a track, because the
+DAC's lines are only 0.7 um apart. The two unit arrays carry prefixes on their
+instance names (REF and OFF), so the array check reads each one inside the
+extractor, and the logic check of the decoder and the gain DAC counts only
+the devices inside each block's outline.
+
+.. list-table:: Areas (``signoff run signoff/sqrt_extractor.toml``)
    :header-rows: 1
 
    * - Cell
-     - Outline
-     - Area
+     - Size
+     - Sign-off area
      - Budget (the architecture, section Area)
    * - ``lsb_ref``
      - 76.3 x 47.9 um
-     - 3,653 um2
+     - 3,712 um2
      - (in the offset DAC's 9,000 um2)
    * - ``offset_dac``
      - 113.1 x 67.8 um
-     - 7,672 um2
+     - 7,758 um2
      - 9,000 um2 with the decoder
    * - ``tos_decoder``
-     - 25.6 x 22.7 um
-     - 601 um2
+     - 25.6 x 23.4 um
+     - 620 um2
      -
    * - ``gain_dac``
      - 40.4 x 52.2 um
      - 2,110 um2
      - 2,500 um2
+   * - ``sqrt_extractor``
+     - 180.1 x 219.6 um (bounding box)
+     - 39,557 um2
+     - 40,000 um2 (the locked row ``area``)
 
-With the extractor's present 23,720 um2 they come to 37,756 um2 against the
-40,000 um2 row, so they fit only if nearly all of the extractor's free space is
-used. The extractor is 179.3 um wide. A strip over it can be at most 92 um
-high, and the offset DAC (68 um) with the gain DAC and the decoder beside it
-fills its width. The reference then needs the free corner over the follower,
-which is 36 um high against its 48 um. The decoder's pins are on its right
-edge, while the DAC's line inputs are at the right of its top edge, so the
-decoder can only sit over the DAC's array, which makes the strip too high.
-The next layout of the extractor has to take the free corner's height from
-the left column or reshape the reference, and bring the decoder's pins out on
-its left edge.
+Sign-off's area is the bounding box of the GDS, which takes in the implants
+beyond the rings. The extractor holds 1.1 % under the area row. The free
+space left is beside the follower and the reference (about 17 by 50 um) and
+over the gain DAC right of the decoder (about 35 by 30 um).
 
-The short dummies of the two arrays (``dummy_length``, 1 um) keep the end
-units' neighbouring gate edges and took the offset DAC from 10,114 to
-7,672 um2 and the reference from 5,446 to 3,653 um2. Every unit of a
-one-column array has the same neighbours on both sides, so the dummies there
-are for the rows' ends alone.
+Magic names a generated device's cell after a 30-bit hash of its parameter
+values, and a second device whose values hash the same is drawn into the
+first one's cell. In the extractor the follower's nfet dummies (4/8) and the
+DAC's cascode (4/4, gate contacts below only) met that way, and both drew
+wrong. ``liroot.layout.magic`` now names the cells by a 64-bit hash of keys
+and values, and ``tests/test_magic.py`` draws the pair.
 
 Results
 =======
 
-On the schematic at tt (``tests/test_trim_bench.py``) the trim bench gives a
-step of 0.0981 uA, a range of 1.520 uA, I4 of 14.0 uA at gain code 0 and
-23.1 uA at code 15. The slope reads I4 about 6 % under the unit ratios at code
-15, where the quadratic cell leaves the square law. The corners and the
-40 samples of the LSB come from the chain's run above. The rows on the
-extracted extractor wait for the DACs' placement. With them come two rows of
-our own: the least offset step at least 0.09 uA at the corners and in every
-sample (a lost or doubled unit, or a wrong line of the decoder, fails it), and
-the least rise of I4 between gain codes at least 0.2 uA against a nominal
-0.70 uA. signoff takes no pending row for a row of our own, so they are added
-when the bench can run.
+Every figure below is from ``signoff run signoff/sqrt_extractor.toml`` on the
+extracted extractor, with IREF from the corner parameter ``iref``, offset
+code 16 and gain code 8 where a code is held.
+
+.. list-table:: Offset DAC at the corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_4v5
+     - ss_5v5
+     - ff_4v5
+     - ff_5v5
+   * - offset_trim_step (uA)
+     - at most 0.1
+     - 0.0981
+     - 0.0974
+     - 0.0987
+     - 0.0985
+     - 0.0977
+   * - offset_trim_range (uA)
+     - at least 1.5
+     - 1.5199
+     - 1.5093
+     - 1.5283
+     - 1.5260
+     - 1.5135
+   * - offset_least_step (uA)
+     - at least 0.09
+     - 0.0980
+     - 0.0973
+     - 0.0985
+     - 0.0984
+     - 0.0975
+   * - lsb_chain_error (%)
+     - none
+     - 0.021
+     - -0.179
+     - 0.073
+     - -0.080
+     - 0.096
+
+.. list-table:: Gain DAC at the corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_4v5
+     - ss_5v5
+     - ff_4v5
+     - ff_5v5
+   * - gain_dac_low (uA)
+     - none
+     - 13.96
+     - 13.79
+     - 13.83
+     - 14.28
+     - 14.08
+   * - gain_dac_high (uA)
+     - none
+     - 23.14
+     - 22.95
+     - 22.99
+     - 23.54
+     - 23.18
+   * - gain_dac_step (uA)
+     - none
+     - 0.628
+     - 0.626
+     - 0.626
+     - 0.635
+     - 0.623
+   * - gain_dac_least_step (uA)
+     - at least 0.2
+     - 0.598
+     - 0.596
+     - 0.597
+     - 0.603
+     - 0.592
+
+I4 at tt runs 0.5 % under the unit ratios at code 0 (14.04 uA) and 5.8 %
+under at code 15 (24.56 uA), where the quadratic cell leaves the square law and the
+slope reads low.
+
+In the 40 mismatch samples at tt, 39 give a largest step of 0.0980 to
+0.0996 uA (mean 0.0989, sigma 0.0004 uA) and a half range of 1.5083 to
+1.5313 uA (mean 1.5200). The chain's error in those samples has a sigma of
+0.358 %, against 0.307 % in the chain's own run, which leaves out the DAC's
+switches and its cascode.
+
+Sample 25 is the exception, and its solution is in doubt. Under the kit's
+start-up (``ngbehavior=hsa``, which signoff sets) its first solver setting
+puts node A at 7.07 V at every code. The second (``noopiter gminsteps=0``)
+keeps node A on vin but gives steps that alternate in sign, +0.355 uA from
+code 7 to 8 and -0.164 uA from 8 to 9, which 31 separate units in a monotonic
+decoding cannot. The run without ``hsa`` gave 0.0974 to 0.0995 uA, but it
+parses the kit's models another way (every current of the sample moved by
+about 0.5 uA), so it does not stand in for the sample. We tried these
+settings on that sample, each keeping node A at 7.07 V or giving steps of
+either sign: ``.option noopiter``, ``.option noopiter gminsteps=0
+srcsteps=40`` and ``srcsteps=200``, ``.option rshunt=1e12``, ``.option
+itl1=1000``, and ``.nodeset`` of node A at vin. With ``.option noopiter
+gminsteps=0`` and tolerances a hundred times tighter (reltol 1e-5) the steps
+were 0.096 to 0.099 uA but for 0.028, 0.019 and 0.042 uA into codes 8, 16
+and 24, where a row's full line turns on, and node A went to -2.39 V at
+codes 21 and 27. Every setting that keeps node A on vin puts its odd steps
+at those row changes, so the decoding of a full row in this sample is the
+next thing to look at. The row ``offset_trim_step_mc`` stays open
+with that sample's 0.355 uA, and our own row on the least step in every
+sample is printed without a limit (``offset_least_step_mc``), because a
+pending row cannot hold a row of our own.

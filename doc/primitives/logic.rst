@@ -98,11 +98,12 @@ the 15 um of LU.2 and LU.3. The sample cells take 67 um2 (inverter) to
    * - ``GATES[kind]``
      - ports, the (nfet, pfet) columns with the nets of each device's left
        strip, gate and right strip, and the tracks
-   * - ``draw_rows(cell, rows, x, y, pins)``
+   * - ``draw_rows(cell, rows, x, y, pins=(), side="right")``
      - draws gates in one row or two under one n-well, the outline's lower
        left corner at (x, y) um, and returns the outline, the pins
-       (``net: [(layer, rect)]``) and the check's expectation
-   * - ``plan_rows(rows, pins)``
+       (``net: [(layer, rect)]``) and the check's expectation; ``side``
+       ("left" or "right") is the edge where the pins end
+   * - ``plan_rows(rows, pins=(), side="right")``
      - the rows' columns, each net's track level in each channel and the
        risers, before anything is drawn
    * - ``row_netlist(rows)``
@@ -137,10 +138,17 @@ tracks share a level where 0.3 um of metal 3 lies between them. The rule of a
 single gate still holds: where a column's nfet and pfet are on different nets,
 the nfet's track is on a lower level. A net used in both rows gets a metal 4
 riser over the pfets, in the gap between two columns, which joins its two
-tracks. A pin is a net's track carried on to the right edge in the row the
-caller names, so the pins of a block all leave on its right side and each takes
-a level of its own. VDD is taken up from the n-tap ring to metal 3 at the same
-edge and VSS is the substrate ring's right side. A gate's devices are named
+tracks. A pin is a net's track carried on to one edge in the row the caller
+names, so the pins of a block all leave on one side and each takes a level of
+its own. ``side`` picks the edge, "right" (the default) or "left", and any
+other value raises ``LayoutError``. VDD is taken up from the n-tap ring to
+metal 3 and out to the same edge, and VSS is the substrate ring's side at that
+edge, on metal 1. The outline is the same for either side. With the pins on
+the left, a pin's track runs from the left edge to its farthest via, and no
+metal 3 reaches the right edge. Note that the track levels depend on the side,
+because a pin's track covers every column between the edge and its vias. The
+decoder's gates need 15 levels in one order with the pins on the right, and 16
+with the rows reversed and the pins on the left. A gate's devices are named
 after the gate (``XC5_MNA1``) and so are its inner nets (``XC5_X``).
 
 The flip-flop uses two tracks for CLKB and cannot share a channel, so a row
@@ -148,8 +156,8 @@ refuses it. There are two sample cells. ``logic_and2`` is a NAND2 and an
 inverter in one row, and ``logic_xor2`` is an exclusive OR of four NAND2 in
 two rows of two, with B brought out of both rows. The XOR takes 220 um2 in
 sign-off, against 339 um2 for four ``logic_nand2`` cells that would still need
-wiring between them. The offset DAC's decoder (doc/tos_decoder.rst) is drawn
-the same way.
+wiring between them. The offset DAC's decoder is drawn the same way, with its
+pins at the left edge (Offset code decoder, section Layout).
 
 .. image:: ../../build/pictures/logic_xor2.png
 
@@ -185,8 +193,20 @@ For gates in rows the expectation also lists each gate's devices, and the
 check counts the devices named after each gate. A gate short of a device, and a
 device named after no gate, fail.
 
+Gates drawn into a larger cell (the decoder in ``sqrt_extractor``) are checked
+there with ``"within": [x0, y0, x1, y1]`` in the expectation, a box in um,
+usually the block's outline. Only the devices whose centres lie in the box,
+edges included, are counted and checked, so the cell's other devices are
+neither strays nor counted against the gates. Only the taps and wells within
+16 um of the box (the 15 um reach and 1 um more) are used, which keeps the
+check short on a large cell. For example, with the box's right edge at 4 um a
+1 um nfet whose centre is at x = 3.95 um is counted, and one at 4.05 um is
+not. A box that is not four numbers with x0 < x1 and y0 < y1 makes the
+expectation unreadable.
+
 A missing or unreadable GDS, a missing cell and an expectation that does not
-give a whole count of each kind (or of each gate, adding up to the whole) fail.
+give a whole count of each kind (or of each gate, adding up to the whole), or
+that has a key other than ``devices``, ``gates`` and ``within``, fail.
 
 Testbench
 ---------

@@ -13,10 +13,14 @@ common gate G.
 The units fill a grid of rows and columns, and every row has a one-finger
 dummy of the same W and L at each end. For a long channel the edge effects
 reach only the nearest finger, so a one-finger dummy gives the end units the
-same neighbourhood as the inner ones at a fifth of the area. Dummies have
-their gate and strips on VSS, so LVS drops them as shorted devices. When the
-units do not fill the grid, the empty slot holds a spare unit, tied off like a
-dummy, which must be the last slot of its row.
+same neighbourhood as the inner ones at a fifth of the area. A dummy only has
+to give the end unit its neighbouring gate edge, and a short one does that as
+well, so ``dummy_length`` can draw the dummies shorter than the units. The
+offset DAC and ``lsb_ref`` use 1 um, which takes the offset DAC's array from
+139.1 to 103.1 um wide. Dummies have their gate and strips on VSS, so LVS drops
+them as shorted devices. When the units do not fill the grid, the empty slot
+holds a spare unit, tied off like a dummy, which must be the last slot of its
+row.
 
 The units are numbered in the order the DAC's code turns them on (``U_0``
 first). They are handed out in pairs of slots that are point symmetric about
@@ -28,6 +32,13 @@ outermost pair and the spare takes the right one. For three units in a row of
 four slots, at -1.5, -0.5, +0.5 and +1.5 pitches from the centre, the order is
 -0.5, +0.5, -1.5 and the spare sits at +1.5, so a gradient of g a pitch gives
 errors of -0.5 g, 0 and -1.5 g for the codes 1 to 3.
+
+``prefix`` goes before every instance name, so with the prefix REF ``U_0``
+becomes ``REFU_0`` and ``DUMMY_0`` becomes ``REFDUMMY_0``. Two arrays can then
+stand in one cell, as ``lsb_ref`` (REF) and the offset DAC (OFF) do in
+``sqrt_extractor``. A prefix is letters and digits after a letter, and any
+other value raises ``LayoutError``. The drain labels (D0 onwards) carry no
+prefix, so only one array in a cell should label its drains.
 
 A DAC whose diode sits in the same array (``diode`` units, drawn as
 ``DIODE_0`` onwards) shares the pairs with its code units. The pairs are
@@ -133,6 +144,13 @@ channel.
      - True
      - labels each drain pad with its net (D0 onwards) without making it a
        port, so that the check can follow the order inside a block
+   * - ``dummy_length``
+     - 1
+     - L of the dummies (um), at most the units' L (default the units' L)
+   * - ``prefix``
+     - "REF"
+     - letters and digits after a letter, put before every instance name
+       (default none)
 
 The function returns the outline, the ring's centre line, the slots of both
 groups, the y of every row, the tap bars' centre lines and the pins. ``liroot.layout.unit_array.netlist`` writes the schematic with the same
@@ -159,7 +177,8 @@ and confirms:
        row) and spares, the units numbered from ``U_0`` without a gap
    * - Channels
      - every poly-over-diffusion region is W by L, as many under a unit or a
-       spare as the stack has devices, and one under a dummy
+       spare as the stack has devices, and one under a dummy, W by the
+       expectation's ``dummy_l`` where it gives one
    * - Dummies
      - every row starts and ends with a dummy, and no dummy sits inside a row
    * - Drain pins
@@ -178,6 +197,15 @@ A block that wires the drains inside itself (``lsb_ref``) has no D labels,
 and gives ``pins`` false in the expectation, which leaves the drain pin item
 out. Any value of ``pins`` other than true or false is an unreadable
 expectation.
+
+``draw`` puts ``dummy_l`` and ``prefix`` in the expectation when it is given
+them. With a prefix the check reads only the instances named with it (REFU_0,
+REFDUMMY_0 and so on) and reports them without it, for example
+``16 instances DIODE_*, expected 17``. Without one it reads only names that
+carry no prefix. Each array in a cell is then checked on its own instances,
+and the other array's units neither count nor move the centre. A prefix that
+is not letters and digits after a letter, and a ``dummy_l`` that is not a
+positive number up to L, make the expectation unreadable.
 
 ``python3 -m liroot.layout.check build --cell unit_array_31`` prints the
 centroid of every partial sum, and for a diode its centroid and both rms

@@ -227,14 +227,17 @@ def draw():
     right_band = _levels(RIGHT_BAND, core.outline.y1 + TRACK_CLEAR + TRACK // 2)
     gain_y = _grid(max(right_band.values()) + TRACK // 2 + TRACK_CLEAR)
     band = _levels(BAND, max(reference.outline.y1, core.outline.y1) + TRACK_CLEAR + TRACK // 2)
-    dac_y = _grid(max(band.values()) + TRACK // 2 + TRACK_CLEAR)
+    # the DAC over the band, and high enough that the gain DAC, its tracks and the decoder fit under its top
+    probes = {module: module.draw_into(Cell("probe"), 0, 0).outline for module in (offset_dac, gain_dac, tos_decoder)}
+    right_top = (gain_y + probes[gain_dac].height + TRACK_CLEAR + len(OVER_GAIN) * TRACK_PITCH + TRACK_CLEAR
+                 + probes[tos_decoder].height)
+    dac_y = max(_grid(max(band.values()) + TRACK // 2 + TRACK_CLEAR), _grid(right_top - probes[offset_dac].height))
     dac = offset_dac.draw_into(cell, 0, dac_y / 1000)
     _merge(checks, dac.checks)
     right_x = _grid(dac.outline.x1 + BLOCK_GAP)
     gain = gain_dac.draw_into(cell, right_x / 1000, gain_y / 1000)
     _merge(checks, gain.checks, gain.outline)
-    decoder_probe = tos_decoder.draw_into(Cell("probe"), 0, 0)
-    decoder_y = (dac.outline.y1 - decoder_probe.outline.height) // 10 * 10
+    decoder_y = (dac.outline.y1 - probes[tos_decoder].height) // 10 * 10
     decoder = tos_decoder.draw_into(cell, right_x / 1000, decoder_y / 1000)
     _merge(checks, decoder.checks, decoder.outline)
     over_gain = _levels(OVER_GAIN, gain.outline.y1 + TRACK_CLEAR + TRACK // 2)
