@@ -359,8 +359,13 @@ gminsteps=0`` and tolerances a hundred times tighter (reltol 1e-5) the steps
 were 0.096 to 0.099 uA but for 0.028, 0.019 and 0.042 uA into codes 8, 16
 and 24, where a row's full line turns on, and node A went to -2.39 V at
 codes 21 and 27. Every setting that keeps node A on vin puts its odd steps
-at those row changes, so the decoding of a full row in this sample is the
-next thing to look at. The row ``offset_trim_step_mc`` stays open
+at those row changes. In that setting we printed every node at codes 7, 8
+and 9. The decoder's lines, the switches' nodes and the stacks of the units
+are as designed (one more unit on at each code, each stack's nodes the same
+to 0.1 mV), and no other node of the block moves by more than 10 uV, yet
+iout rises by 0.028 uA from 7 to 8 and by 0.161 uA from 8 to 9. The figure
+does not agree with the solution's own nodes, so we take it as the solver's
+and not the circuit's. The row ``offset_trim_step_mc`` stays open
 with that sample's 0.355 uA, and our own row on the least step in every
 sample is printed without a limit (``offset_least_step_mc``), because a
 pending row cannot hold a row of our own.

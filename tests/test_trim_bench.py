@@ -115,7 +115,7 @@ def test_every_trim_pin_is_driven(tmp_path):
     assert deck.count("\nop\n") == 64
     assert "alter vin dc = 1.0\nalter vtcode dc = 31\nalter vgcode dc = 8\nop" in deck
     assert "alter vin dc = 2.0\nalter vtcode dc = 16\nalter vgcode dc = 15\nop" in deck
-    assert 'echo "point 63 $&node_a $&iout $&isense"' in deck
+    assert 'echo "point 63 $&node_a $&iout $&isense" >> trim_points.txt' in deck
     quiet = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED,
                             name="quiet", gain=False).read_text()
     assert quiet.count("\nop\n") == 32 and "alter vgcode dc = 15" not in quiet
@@ -173,13 +173,29 @@ def test_a_point_without_a_working_solution_stops_the_bench(tmp_path, monkeypatc
         lines = []
         for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
             lines.append(f"point {index} {0.5 if index == 5 else 1.0} 1e-05 4e-06")
-        deck.with_suffix(".log").write_text("\n".join(lines) + "\n")
+        (deck.parent / table).write_text("\n".join(lines) + "\n")
+        return deck.parent / table
     monkeypatch.setattr(trim, "simulate", fake)
     site = follower_loop.Site("follower", "A", "xdut.xfollower")
     with pytest.raises(SimulationError, match="offset code 5, gain code 8"):
         trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
     # the later option sets ran point 5 alone
-    assert trim.parse_points((tmp_path / "trim3.log").read_text(), 32).keys() == {5}
+    assert trim.parse_points((tmp_path / "trim3_points.txt").read_text(), 32).keys() == {5}
+
+
+def test_a_run_that_wrote_no_points_leaves_every_point_to_the_next(tmp_path, monkeypatch):
+    def fake(deck, table):
+        text = deck.read_text()
+        if deck.stem != "trim0":
+            lines = [f"point {index} 1.0 {9e-6 + 0.098e-6 * index} 4e-06"
+                     for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text))]
+            (deck.parent / table).write_text("\n".join(lines) + "\n")
+        return deck.parent / table
+    monkeypatch.setattr(trim, "simulate", fake)
+    site = follower_loop.Site("follower", "A", "xdut.xfollower")
+    result = trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
+    assert result["offset_range_ua"] == pytest.approx(1.519)
+    assert (tmp_path / "trim1.sp").read_text().count("\nop\n") == 32
 
 
 def test_points_missing_from_the_first_run_come_from_the_next(tmp_path, monkeypatch):
@@ -189,7 +205,8 @@ def test_points_missing_from_the_first_run_come_from_the_next(tmp_path, monkeypa
         for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
             false = deck.stem == "trim0" and index == 7
             lines.append(f"point {index} 1.0 {-53e-6 if false else (9e-6 + 0.098e-6 * index)} 4e-06")
-        deck.with_suffix(".log").write_text("\n".join(lines) + "\n")
+        (deck.parent / table).write_text("\n".join(lines) + "\n")
+        return deck.parent / table
     monkeypatch.setattr(trim, "simulate", fake)
     site = follower_loop.Site("follower", "A", "xdut.xfollower")
     result = trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)

@@ -35,7 +35,7 @@ op
 let node_a = {node}
 let iout = -i(vout)
 let idd = -i(vdd)
-echo "point {index} $&node_a $&iout $&idd\""""
+echo "point {index} $&node_a $&iout $&idd" >> {table}"""
 
 LINE = re.compile(r"^point (\d+) (\S+) (\S+) (\S+)$", re.MULTILINE)
 
@@ -44,10 +44,16 @@ def input_range():
     return tuple(float(value) for value in np.round(np.linspace(VIN_START, VIN_STOP, POINTS), 6))
 
 
+def points_table(name):
+    """The file a deck's points are appended to. ngspice can write a warning into the middle of a line
+    it prints, so the points go to a file of their own and not to the log."""
+    return f"{name}_points.txt"
+
+
 def write_deck(folder, header, netlist, name, points, options=""):
-    """A deck that prints node A, iout and idd at each (vin, vout) of points, one op each."""
+    """A deck that writes node A, iout and idd at each (vin, vout) of points, one op each."""
     top, site = follower_loop.bench_site()
-    lines = "\n".join(POINT.format(vin=vin, vout=vout, node=site.vector(), index=index)
+    lines = "\n".join(POINT.format(vin=vin, vout=vout, node=site.vector(), index=index, table=points_table(name))
                       for index, (vin, vout) in enumerate(points))
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=follower_loop.include(header), netlist=follower_loop.include(netlist),
@@ -56,7 +62,7 @@ def write_deck(folder, header, netlist, name, points, options=""):
 
 
 def parse_points(log, count):
-    """{index: (node A, iout, idd)} from the lines a deck echoed, or MeasureError for a garbled line."""
+    """{index: (node A, iout, idd)} from the lines a deck wrote, or MeasureError for a garbled line."""
     found = {}
     for index, *values in LINE.findall(log):
         try:
@@ -66,6 +72,11 @@ def parse_points(log, count):
     if any(not 0 <= index < count for index in found):
         raise measure.MeasureError(f"a point outside 0 to {count - 1} was printed")
     return found
+
+
+def read_points(table):
+    """The lines of a points table, none where ngspice wrote none."""
+    return table.read_text() if table.is_file() else ""
 
 
 def operating_points(folder, header, netlist, name, points):
@@ -78,10 +89,10 @@ def operating_points(folder, header, netlist, name, points):
     for number, options in enumerate(follower_loop.OPTION_SETS):
         deck = write_deck(folder, header, netlist, f"{name}{number}", points, options)
         try:
-            simulate(deck, f"{name}{number}_points.txt")
+            table = simulate(deck, points_table(f"{name}{number}"))
         except SimulationError:
             continue
-        for index, (node, iout, idd) in parse_points(deck.with_suffix(".log").read_text(), len(points)).items():
+        for index, (node, iout, idd) in parse_points(read_points(table), len(points)).items():
             if index not in kept and abs(node - points[index][0]) < follower_loop.FALSE_POINT:
                 kept[index] = (iout, idd)
         if len(kept) == len(points):

@@ -51,7 +51,7 @@ op
 let node_a = {node}
 let iout = -i(vout)
 let isense = i(vsense)
-echo "point {index} $&node_a $&iout $&isense\""""
+echo "point {index} $&node_a $&iout $&isense" >> {table}"""
 
 # No working state of the block carries this much output current at vin = 1 V or 2 V, where the root, I5
 # and the whole offset range come to about 20 uA; a point beyond it is a false solution of the solver.
@@ -85,7 +85,8 @@ def write_deck(folder, header, netlist, top, site, name="trim", options="", tos=
     missing = [pin for pin in loop.TOS + loop.TGAIN if pin not in loop.trim_pins()]
     if missing:
         raise SimulationError(f"{top} has no trim pins {' '.join(missing)}: its DACs are not placed in it")
-    lines = [POINT.format(vin=vin, tos=code, tgain=gain_code, node=site.vector(), index=index)
+    lines = [POINT.format(vin=vin, tos=code, tgain=gain_code, node=site.vector(), index=index,
+                          table=extractor.points_table(name))
              for index, (vin, code, gain_code) in enumerate(wanted) if only is None or index in only]
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(header=loop.include(header), netlist=loop.include(netlist), options=options,
@@ -146,11 +147,11 @@ def figures(folder, header, netlist, iref, gain=True, top=None, site=None):
         only = [index for index in range(len(wanted)) if index not in kept]
         deck = write_deck(folder, header, netlist, top, site, name, options, gain=gain, only=only)
         try:
-            simulate(deck, f"{name}_points.txt")
+            table = simulate(deck, extractor.points_table(name))
         except SimulationError as error:
             failures.append(str(error))
             continue
-        for index, (node_a, iout, isense) in parse_points(deck.with_suffix(".log").read_text(), len(wanted)).items():
+        for index, (node_a, iout, isense) in parse_points(extractor.read_points(table), len(wanted)).items():
             if index in only and true_point(wanted[index][0], node_a, iout):
                 kept[index] = (iout, isense)
         if len(kept) == len(wanted):
@@ -173,7 +174,7 @@ def figures(folder, header, netlist, iref, gain=True, top=None, site=None):
 
 
 def parse_points(log, count):
-    """{index: (node A, iout, isense)} from the lines a deck echoed, or MeasureError for a garbled line."""
+    """{index: (node A, iout, isense)} from the lines a deck wrote, or MeasureError for a garbled line."""
     return extractor.parse_points(log, count)
 
 
