@@ -310,3 +310,78 @@ at tt and 125 C.
    * - dff (clock to Q)
      - 0
      - 0.706 to 0.926
+
+Trims
+=====
+
+Bench ``trim`` on the extracted ``sqrt_extractor``, rows
+``offset_trim_step`` (at most 0.1 uA), ``offset_trim_range`` (at least
+1.5 uA) and our ``offset_least_step`` (at least 0.09 uA). Temperature crosses
+the transistor corners as for the logic gates. Every case holds. Each figure
+comes from ``signoff sim signoff/sqrt_extractor.toml trim --corner CORNER
+--at temp=T --samples 0``. The two ss cases ran before the bench wrote its
+points to a table of their own. The others ran after it, because a cut line
+in the log had sent points to the second solver setting and given wrong
+steps at tt and 125 C (0.114 uA) and ff_4v5 and 125 C (0.112 uA), see the
+design review's row on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - offset_step_ua
+     - offset_least_step_ua
+     - offset_range_ua
+     - chain_error_pct
+     - i4_least_step_ua
+   * - ss_4v5
+     - -40 C
+     - 0.0975
+     - 0.0974
+     - 1.5099
+     - -0.138
+     - 0.594
+   * - ss_5v5
+     - -40 C
+     - 0.0987
+     - 0.0985
+     - 1.5283
+     - 0.073
+     - 0.594
+   * - tt
+     - -40 C
+     - 0.0981
+     - 0.0980
+     - 1.5200
+     - 0.028
+     - 0.596
+   * - tt
+     - 125 C
+     - 0.0981
+     - 0.0954
+     - 1.5157
+     - -0.255
+     - 0.582
+   * - ff_4v5
+     - 125 C
+     - 0.0986
+     - 0.0913
+     - 1.5146
+     - -0.823
+     - 0.585
+   * - ff_5v5
+     - 125 C
+     - 0.0978
+     - 0.0905
+     - 1.5027
+     - -0.616
+     - 0.576
+
+At 125 C the steps into codes 8 and 16, where a row's full line turns on,
+are the least (0.0913 and 0.0946 uA at ff_4v5, the others 0.0977 to
+0.0986 uA). The range at ff_5v5 and 125 C keeps only 0.18 % over its limit,
+because the chain's error there is -0.6 %. The passives are not crossed
+with the transistors for this bench. Every current of the trims is a ratio of
+devices to IREF, and R and the compensation capacitor reach the bench only
+through the operating point at vin = 1 V, which moves iout at all codes alike.

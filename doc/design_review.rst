@@ -508,7 +508,7 @@ The trims
 =========
 
 Findings 13, 16 and 18 of the plan's second review concern the offset DAC.
-Their failing cases are from the plan, not reproduced here. The last five rows
+Their failing cases are from the plan, not reproduced here. The last six rows
 were found while the trims were designed, each with the run named.
 
 .. list-table::
@@ -597,6 +597,19 @@ were found while the trims were designed, each with the run named.
      - ``tests/test_trim_bench.py`` (each bound just past its limit, a point
        without a working solution, a point taken from the next setting), and
        ``offset_trim_step_mc`` in the pending list
+   * - A point's line in the ngspice log can be cut by a warning.
+     - At tt and -40 C the line of code 22 ended in ``1.72928E`` and the run
+       stopped, and at 125 C a cut line sent a point to the follower's second
+       solver setting, whose solution gave a step of 0.114 uA against 0.098
+       (``signoff sim signoff/sqrt_extractor.toml trim --corner tt --at
+       temp=T --samples 0``).
+     - high
+     - The points of ``trim`` and of the extractor's benches ``dc``,
+       ``supply`` and ``compliance`` go to a table of their own through
+       ngspice's ``echo ... >>``. The same run at 125 C then gives 0.0981 uA
+       with every point from the first setting.
+     - ``tests/test_trim_bench.py`` (a run that wrote no table), and the
+       crossings of ``trim`` (Crossings, section Trims)
    * - Magic draws two different devices into one cell when their
        parameter values hash alike.
      - In ``sqrt_extractor`` the follower's nfet dummies (4/8) and the
