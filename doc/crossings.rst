@@ -381,7 +381,31 @@ design review's row on it.
 At 125 C the steps into codes 8 and 16, where a row's full line turns on,
 are the least (0.0913 and 0.0946 uA at ff_4v5, the others 0.0977 to
 0.0986 uA). The range at ff_5v5 and 125 C keeps only 0.18 % over its limit,
-because the chain's error there is -0.6 %. The passives are not crossed
-with the transistors for this bench. Every current of the trims is a ratio of
-devices to IREF, and R and the compensation capacitor reach the bench only
-through the operating point at vin = 1 V, which moves iout at all codes alike.
+because the chain's error there is -0.6 %.
+
+The passives cross the transistors at 27 C as for the extractor's dc bench,
+ss at 4.5 V with low R and C and ff at 5.5 V with high R and C, from a
+configuration that adds these two corners to the sign-off's and is not kept
+(``signoff sim CONFIG trim --corner CORNER --samples 0``). Both hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_step_ua
+     - offset_least_step_ua
+     - offset_range_ua
+     - chain_error_pct
+     - i4_least_step_ua
+   * - ss, 4.5 V, low R and C
+     - 0.0974
+     - 0.0973
+     - 1.5093
+     - -0.179
+     - 0.591
+   * - ff, 5.5 V, high R and C
+     - 0.0977
+     - 0.0976
+     - 1.5134
+     - 0.095
+     - 0.596
