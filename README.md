@@ -22,6 +22,7 @@ based on the MOS translinear principle, section 2). The specification is
 | offset DAC unit | `characterisation/dac_unit.py` | 5 x 0.5/19 (the nfet's model bins end near L = 20 um) chosen by a 400-unit mismatch run: sigma 0.39 to 0.43 % over tt, ss and ff against 0.5 %, where 4 x 0.5/19 reaches 0.52 % at ff (Offset DAC unit sizing) |
 | res_xhigh_po and cap_mim_m3_1 arrays | `liroot/layout/resistor.py`, `mimcap.py` | dummy ends, unit counts, lengths, dummy ring, centroids |
 | 5 V logic: inverter, NAND2, NOR2, AOI21, transmission gate, D flip-flop | `liroot/layout/logic.py` | two rows under one n-well and one substrate ring, and gates side by side in shared-well rows; device counts and the 15 um tap reach checked on the GDS; each sample passes drc, lvs and pex and its truth row (bench `tran_GATE`, no wrong output) at five corners (Primitive library, section 5 V logic) |
+| ideal model | `liroot/model.py` | K*sqrt(vin) with K = sqrt(I4/(4R)), the transfer error and the offset as the specification defines them, apart from the benches; its tests use hand figures, and the calibration bench it is to check is not built yet |
 | sizing | `liroot/sizing.py` | square law from the characterisation in `characterisation/`, and the cascode length rule |
 | quadratic cell M14 to M17 | `liroot/cells/quadratic_cell.py` | passes drc, lvs and pex, and the row `quadratic_law` (bench `core`) at five corners |
 | follower (OTA, M5, compensation, R) | `liroot/cells/follower.py` | passes drc, lvs and pex; phase margin at least 71 degrees and bandwidth at least 6.3 MHz on the schematic at five corners (benches `stability` and `ac`, doc/follower.rst); 3,382 um2 with R against budgets of 3,000 um2 and 400 um2 for R |
