@@ -166,51 +166,46 @@ def test_echoed_points_are_read_and_garbled_ones_fail():
         trim.parse_points("point 32 1.0 1e-05 4.1e-06\n", 32)
 
 
+SITE = follower_loop.Site("follower", "A", "xdut.xfollower")
+
+
+def fake_runs(monkeypatch, point):
+    """ngspice in place: each run writes point(run, index) -> (node A, iout), or None for no line, for every
+    point its deck asks for."""
+    def simulate(deck, table):
+        lines = []
+        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', deck.read_text())):
+            found = point(deck.stem, index)
+            if found is not None:
+                lines.append(f"point {index} {found[0]} {found[1]} 4e-06")
+        if lines:
+            (deck.parent / table).write_text("\n".join(lines) + "\n")
+        return deck.parent / table
+    monkeypatch.setattr(trim, "simulate", simulate)
+
+
+def offset_figures_of_fake_runs(tmp_path):
+    return trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=SITE)
+
+
 def test_a_point_without_a_working_solution_stops_the_bench(tmp_path, monkeypatch):
     # every option set gives node A off vin at offset code 5, so no figure may come out
-    def fake(deck, table):
-        text = deck.read_text()
-        lines = []
-        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
-            lines.append(f"point {index} {0.5 if index == 5 else 1.0} 1e-05 4e-06")
-        (deck.parent / table).write_text("\n".join(lines) + "\n")
-        return deck.parent / table
-    monkeypatch.setattr(trim, "simulate", fake)
-    site = follower_loop.Site("follower", "A", "xdut.xfollower")
+    fake_runs(monkeypatch, lambda run, index: (0.5 if index == 5 else 1.0, 1e-05))
     with pytest.raises(SimulationError, match="offset code 5, gain code 8"):
-        trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
+        offset_figures_of_fake_runs(tmp_path)
     # the later option sets ran point 5 alone
     assert trim.parse_points((tmp_path / "trim3_points.txt").read_text(), 32).keys() == {5}
 
 
 def test_a_run_that_wrote_no_points_leaves_every_point_to_the_next(tmp_path, monkeypatch):
-    def fake(deck, table):
-        text = deck.read_text()
-        if deck.stem != "trim0":
-            lines = [f"point {index} 1.0 {9e-6 + 0.098e-6 * index} 4e-06"
-                     for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text))]
-            (deck.parent / table).write_text("\n".join(lines) + "\n")
-        return deck.parent / table
-    monkeypatch.setattr(trim, "simulate", fake)
-    site = follower_loop.Site("follower", "A", "xdut.xfollower")
-    result = trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
-    assert result["offset_range_ua"] == pytest.approx(1.519)
+    fake_runs(monkeypatch, lambda run, index: None if run == "trim0" else (1.0, 9e-6 + 0.098e-6 * index))
+    assert offset_figures_of_fake_runs(tmp_path)["offset_range_ua"] == pytest.approx(1.519)
     assert (tmp_path / "trim1.sp").read_text().count("\nop\n") == 32
 
 
 def test_points_missing_from_the_first_run_come_from_the_next(tmp_path, monkeypatch):
-    def fake(deck, table):
-        text = deck.read_text()
-        lines = []
-        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', text)):
-            false = deck.stem == "trim0" and index == 7
-            lines.append(f"point {index} 1.0 {-53e-6 if false else (9e-6 + 0.098e-6 * index)} 4e-06")
-        (deck.parent / table).write_text("\n".join(lines) + "\n")
-        return deck.parent / table
-    monkeypatch.setattr(trim, "simulate", fake)
-    site = follower_loop.Site("follower", "A", "xdut.xfollower")
-    result = trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=site)
-    assert result["offset_step_ua"] == pytest.approx(0.098)
+    fake_runs(monkeypatch, lambda run, index: (1.0, -53e-6 if run == "trim0" and index == 7 else 9e-6 + 0.098e-6 * index))
+    assert offset_figures_of_fake_runs(tmp_path)["offset_step_ua"] == pytest.approx(0.098)
     assert not (tmp_path / "trim2.sp").exists()
 
 
