@@ -66,10 +66,10 @@ def read_table(path, min_rows=2):
     return {name.lower(): column for name, column in zip(names, columns)}
 
 
-# The kit's res_xhigh_po squares a voltage in its body expression, which overflows when a Newton step
-# lands far outside the rails. ngspice rejects that iteration and goes on with gmin stepping, so the
-# message alone does not void a run whose own checks then hold (node A on vin in the trim bench).
-_REJECTED_STEP = re.compile(r"^\s*error: \S+, \S+ out of range for \^\s*$", re.IGNORECASE)
+# The kit's res_xhigh_po squares a voltage in its body expression, which overflows (for ^, or as inf - inf
+# for -) when a Newton step lands far outside the rails. ngspice rejects that iteration and goes on with
+# gmin stepping, so the message alone does not void a run whose own checks then hold.
+_REJECTED_STEP = re.compile(r"^\s*error: \S+, \S+ out of range for [-^]\s*$", re.IGNORECASE)
 _RESISTOR_BODY = re.compile(r"^\s*in line b\.\S+\.brbody\s*$", re.IGNORECASE)
 
 

@@ -6,8 +6,7 @@ import pytest
 from benchrun import ROOT, run_bench
 
 from liroot import measure, sizing
-from liroot.bench import compliance, dc, extractor, follower_loop, supply
-from liroot.cells import sqrt_extractor
+from liroot.bench import compliance, dc, extractor, follower_loop, points, supply
 
 # 10 uA * sqrt(2.5), by hand
 HAND_FULL_SCALE = 15.81e-6
@@ -115,39 +114,26 @@ def test_garbled_compliance_fails(damage, reason):
 
 # operating points
 
-def test_points_are_read_by_index():
-    log = "noise\npoint 1 2.5 1.4e-05 1.8e-04\npoint 0 0.1 1.7e-06 1.2e-04\n"
-    assert extractor.parse_points(log, 2) == {0: (0.1, 1.7e-06, 1.2e-04), 1: (2.5, 1.4e-05, 1.8e-04)}
-
-
-@pytest.mark.parametrize("log, reason", [("point 2 0.1 1e-6 1e-4\n", "outside 0 to 1"),
-                                         ("point 0 0.1 nan? 1e-4\n", "not numeric")])
-def test_garbled_points_fail(log, reason):
-    with pytest.raises(measure.MeasureError, match=reason):
-        extractor.parse_points(log, 2)
-
-
-def test_deck_holds_the_bench(tmp_path, monkeypatch):
-    monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
-    deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc",
-                                [(0.1, 3.0), (2.5, 3.5)]).read_text()
+def test_deck_holds_the_bench(tmp_path):
+    body = points.points_body([points.Point(0.1), points.Point(2.5, 3.5)], follower_loop.EXTRACTED, "dc_points.txt")
+    deck = points.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc", "sqrt_extractor",
+                             body).read_text()
     assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
             "sqrt_extractor") in deck
-    assert "alter vin dc = 2.5\nalter vout dc = 3.5\nop" in deck
+    assert "alter vin dc = 2.5\nalter vout dc = 3.5\nalter vtcode dc = 16\nalter vgcode dc = 8\nop" in deck
     assert "let node_a = v(xdut.xfollower_a)" in deck
-    assert "Iref VDD IREF {iref}" in deck
-
-
-def test_every_trim_pin_is_tied(tmp_path, monkeypatch):
-    monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
-    deck = extractor.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "dc", [(0.1, 3.0)]).read_text()
-    assert ("Xdut VIN IOUT IREF ISENSE TOS0 TOS1 TOS2 TOS3 TOS4 TGAIN0 TGAIN1 TGAIN2 TGAIN3 VDD VSS "
-            "sqrt_extractor") in deck
-    # offset code 16 and gain code 8: every trim pin on a rail
-    assert "Vtos4 TOS4 VDD 0\nVtgain0 TGAIN0 VSS 0" in deck
-    assert "Vtgain3 TGAIN3 VDD 0" in deck
-    assert sum(1 for line in deck.splitlines() if line.startswith(("Vtos", "Vtgain"))) == 9
+    assert "Iref VDD IREF {iref}" in deck and "Vdd VDD 0 dc {vdd} ac 0" in deck
     assert len(extractor.input_range()) == 25 and extractor.input_range()[-1] == 2.5
+
+
+def test_the_power_up_deck_ramps_the_supply_and_steps_the_codes(tmp_path):
+    schedule = [(0.0, points.Point(1.0, tos=16)), (30e-6, points.Point(1.0, tos=0))]
+    deck = points.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", "up", "sqrt_extractor",
+                             "tran 20n 40u 29u uic", schedule=schedule).read_text()
+    assert "Vdd VDD 0 dc 0 pwl(0 0 1e-05 {vdd}) ac 0" in deck and "Iref VDD IREF 0 pwl(0 0 1e-05 {iref})" in deck
+    assert "Vsteptos4 STEPTOS4 0 dc 1 pwl(0 1 3e-05 1 3.001e-05 0)" in deck
+    assert "Btos4 TOS4 VSS V = v(VDD, VSS) * v(STEPTOS4)" in deck
+    assert ".option method=gear" in deck and ".option klu" not in deck
 
 
 # the schematic at tt against hand figures
@@ -163,8 +149,9 @@ def schematic(tmp_path_factory):
 
 
 def run_on_schematic(schematic, module, monkeypatch):
+    # the bench finds node A in the schematic's Xfollower by itself
     folder, netlist = schematic
-    monkeypatch.setenv("LIROOT_FOLLOWER_SITE", "sqrt_extractor,follower,A,xdut.xfollower")
+    monkeypatch.delenv("LIROOT_FOLLOWER_SITE", raising=False)
     run = folder / module.rsplit(".", 1)[1]
     run.mkdir(exist_ok=True)
     code, figures, errors = run_bench(run, netlist, module)

@@ -150,7 +150,7 @@ def test_loop_break_without_ends_fails():
 def test_bad_site_variable_fails(monkeypatch):
     monkeypatch.setenv("LIROOT_FOLLOWER_SITE", "follower_harness,follower")
     with pytest.raises(follower_loop.SimulationError, match="top,scope,net,path"):
-        follower_loop.bench_site()
+        follower_loop.bench_site("netlist.spice")
 
 
 OPERATING_POINT = """\

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 
 import numpy as np
@@ -7,7 +6,7 @@ import pytest
 from benchrun import ROOT, TT_HEADER
 
 from liroot import measure
-from liroot.bench import follower_loop, trim
+from liroot.bench import follower_loop, points, trim
 from liroot.bench.ngspice import SimulationError
 from liroot.cells import gain_dac, lsb_ref, offset_dac, sqrt_extractor, tos_decoder
 
@@ -94,34 +93,30 @@ def test_gain_steps_in_both_orders(first, second):
     assert result["i4_code0_ua"] == pytest.approx(14.0)
 
 
-# deck and tables
+# points and deck
 
-def test_codes_outside_their_range_stop_the_bench(tmp_path):
-    site = follower_loop.EXTRACTED
+def test_codes_outside_their_range_stop_the_bench():
     for tos, tgain in ((32, 8), (-1, 8), (16, 16), (16, 3.0)):
         with pytest.raises(SimulationError, match="outside"):
-            trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", site, tos=tos, tgain=tgain)
+            points.setting(points.Point(1.0, tos=tos, tgain=tgain))
+    with pytest.raises(SimulationError, match="outside"):
+        trim.points(tos=32)
     with pytest.raises(SimulationError, match="outside"):
         follower_loop.code_pins(tos=31, tgain=16)
 
 
 def test_every_trim_pin_is_driven(tmp_path):
-    deck = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor",
-                           follower_loop.EXTRACTED).read_text()
+    body = points.points_body(trim.points(), follower_loop.EXTRACTED, "trim_points.txt")
+    deck = points.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "trim", "sqrt_extractor", body).read_text()
     for pin in follower_loop.TOS + follower_loop.TGAIN:
         assert deck.count(f"B{pin.lower()} {pin} VSS V = v(VDD, VSS)") == 1, pin
-    assert "Vgcode GCODE 0 8" in deck
+    assert "Vgcode GCODE 0 8" in deck and "Vtcode TCODE 0 16" in deck
     # 32 offset codes at 1 V, then 16 gain codes at each of two inputs, each its own op
     assert deck.count("\nop\n") == 64
-    assert "alter vin dc = 1.0\nalter vtcode dc = 31\nalter vgcode dc = 8\nop" in deck
-    assert "alter vin dc = 2.0\nalter vtcode dc = 16\nalter vgcode dc = 15\nop" in deck
-    assert 'echo "point 63 $&node_a $&iout $&isense" >> trim_points.txt' in deck
-    quiet = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED,
-                            name="quiet", gain=False).read_text()
-    assert quiet.count("\nop\n") == 32 and "alter vgcode dc = 15" not in quiet
-    again = trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED,
-                            name="again", only=[3, 40]).read_text()
-    assert again.count("\nop\n") == 2 and "point 3 " in again and "point 40 " in again
+    assert "alter vin dc = 1.0\nalter vout dc = 3.0\nalter vtcode dc = 31\nalter vgcode dc = 8\nop" in deck
+    assert "alter vin dc = 2.0\nalter vout dc = 3.0\nalter vtcode dc = 16\nalter vgcode dc = 15\nop" in deck
+    assert 'echo "point 63" >> trim_points.txt' in deck
+    assert ".option klu" in deck and "itl1=100" in deck
 
 
 def test_bit_sources_give_each_code():
@@ -130,7 +125,7 @@ def test_bit_sources_give_each_code():
         for bit in range(5):
             value = np.floor(code / 2 ** bit + 1e-3) - 2 * np.floor(code / 2 ** (bit + 1) + 1e-3)
             assert value == (code >> bit & 1)
-    lines = trim.bit_sources(follower_loop.TOS, "TCODE").splitlines()
+    lines = points.bit_sources(follower_loop.TOS, "TCODE").splitlines()
     assert lines[2] == "Btos2 TOS2 VSS V = v(VDD, VSS) * (floor(v(TCODE)/4 + 1e-3) - 2*floor(v(TCODE)/8 + 1e-3))"
 
 
@@ -144,69 +139,9 @@ def test_mismatch_samples_are_told_by_their_header(tmp_path):
 
 def test_points_of_the_bench():
     found = trim.points()
-    assert len(found) == 64 and found[0] == (1.0, 0, 8) and found[31] == (1.0, 31, 8)
-    assert found[32] == (0.5, 16, 0) and found[63] == (2.0, 16, 15)
+    assert len(found) == 64 and found[0] == points.Point(1.0, 3.0, 0, 8) and found[31] == points.Point(1.0, 3.0, 31, 8)
+    assert found[32] == points.Point(0.5, 3.0, 16, 0) and found[63] == points.Point(2.0, 3.0, 16, 15)
     assert len(trim.points(gain=False)) == 32
-
-
-@pytest.mark.parametrize("vin, node_a, iout, working", [
-    (1.0, 1.099, 10e-6, True), (1.0, 1.101, 10e-6, False), (1.0, 0.899, 10e-6, False),
-    (1.0, 1.0, 39.9e-6, True), (1.0, 1.0, 40.1e-6, False), (1.0, 1.0, -40.1e-6, False),
-])
-def test_a_false_point_just_past_each_bound(vin, node_a, iout, working):
-    assert trim.true_point(vin, node_a, iout) == working
-
-
-def test_echoed_points_are_read_and_garbled_ones_fail():
-    log = "point 0 1.0 9.9e-06 4.1e-06\nnoise\npoint 31 1.0 1.1e-05 4.1e-06\n"
-    assert trim.parse_points(log, 32) == {0: (1.0, 9.9e-6, 4.1e-6), 31: (1.0, 1.1e-5, 4.1e-6)}
-    with pytest.raises(measure.MeasureError, match="not numeric"):
-        trim.parse_points("point 3 1.0 garbled 4.1e-06\n", 32)
-    with pytest.raises(measure.MeasureError, match="outside 0 to 31"):
-        trim.parse_points("point 32 1.0 1e-05 4.1e-06\n", 32)
-
-
-SITE = follower_loop.Site("follower", "A", "xdut.xfollower")
-
-
-def fake_runs(monkeypatch, point):
-    """ngspice in place: each run writes point(run, index) -> (node A, iout), or None for no line, for every
-    point its deck asks for."""
-    def simulate(deck, table):
-        lines = []
-        for index in (int(value) for value in re.findall(r'echo "point (\d+) ', deck.read_text())):
-            found = point(deck.stem, index)
-            if found is not None:
-                lines.append(f"point {index} {found[0]} {found[1]} 4e-06")
-        if lines:
-            (deck.parent / table).write_text("\n".join(lines) + "\n")
-        return deck.parent / table
-    monkeypatch.setattr(trim, "simulate", simulate)
-
-
-def offset_figures_of_fake_runs(tmp_path):
-    return trim.figures(tmp_path, tmp_path / "h", tmp_path / "n", 10e-6, gain=False, top="sqrt_extractor", site=SITE)
-
-
-def test_a_point_without_a_working_solution_stops_the_bench(tmp_path, monkeypatch):
-    # every option set gives node A off vin at offset code 5, so no figure may come out
-    fake_runs(monkeypatch, lambda run, index: (0.5 if index == 5 else 1.0, 1e-05))
-    with pytest.raises(SimulationError, match="offset code 5, gain code 8"):
-        offset_figures_of_fake_runs(tmp_path)
-    # the later option sets ran point 5 alone
-    assert trim.parse_points((tmp_path / "trim3_points.txt").read_text(), 32).keys() == {5}
-
-
-def test_a_run_that_wrote_no_points_leaves_every_point_to_the_next(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, lambda run, index: None if run == "trim0" else (1.0, 9e-6 + 0.098e-6 * index))
-    assert offset_figures_of_fake_runs(tmp_path)["offset_range_ua"] == pytest.approx(1.519)
-    assert (tmp_path / "trim1.sp").read_text().count("\nop\n") == 32
-
-
-def test_points_missing_from_the_first_run_come_from_the_next(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, lambda run, index: (1.0, -53e-6 if run == "trim0" and index == 7 else 9e-6 + 0.098e-6 * index))
-    assert offset_figures_of_fake_runs(tmp_path)["offset_step_ua"] == pytest.approx(0.098)
-    assert not (tmp_path / "trim2.sp").exists()
 
 
 def test_resistor_overflow_alone_does_not_void_a_run():
@@ -215,6 +150,9 @@ def test_resistor_overflow_alone_does_not_void_a_run():
     assert measure.simulator_errors("Error: 4.7717e+286, 2 out of range for ^\n") != []
     assert measure.simulator_errors("Error: 4.7e+286, 2 out of range for ^\n    in line b.xdut.x1.bpower\n") != []
     assert measure.simulator_errors(rejected + "Error: unknown subckt: x1 a b foo\n") != []
+    # inf - inf in the same body, seen in sample 35's first op
+    assert measure.simulator_errors("Error: inf, -inf out of range for -\n    in line b.xdut.x811.x0.brbody\n") == []
+    assert measure.simulator_errors("Error: inf, -inf out of range for *\n    in line b.xdut.x811.x0.brbody\n") != []
 
 
 # the schematic at tt against the DAC's own operating point
@@ -250,7 +188,7 @@ def unit_current(folder, netlist):
 def test_an_extractor_without_trim_pins_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(follower_loop, "PORTS", ["VIN", "IOUT", "IREF", "ISENSE", "VDD", "VSS"])
     with pytest.raises(SimulationError, match="no trim pins TOS0"):
-        trim.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "sqrt_extractor", follower_loop.EXTRACTED)
+        points.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "trim", "sqrt_extractor", "op")
 
 
 def test_step_and_range_against_the_unit_current(schematic, monkeypatch):
@@ -289,3 +227,37 @@ def test_netlist_holds_both_dacs():
     assert sqrt_extractor.PORTS[4:13] == offset_dac.TOS + gain_dac.TGAIN
     assert "Xgain TGAIN0 TGAIN1 TGAIN2 TGAIN3 IG IQ VCP VDD VSS gain_dac" in text
     assert lsb_ref.feeds()["IB"] == pytest.approx(10e-6)
+
+
+def test_the_upper_gain_points_have_a_start_of_their_own(monkeypatch):
+    calls = []
+
+    def solve(folder, header, netlist, name, wanted, top, site, start):
+        calls.append((name, start, len(wanted)))
+        # iout rises by sqrt(I4 * i_in) / 2 with I4 = 20 uA, one offset unit a code
+        return [points.Solution(point.vin, np.sqrt(20e-6 * point.vin / 50e3) / 2 + 0.098e-6 * point.tos, 2e-4,
+                                point.vin / 50e3 / 12, 12) for point in wanted]
+
+    monkeypatch.setattr(trim, "solve", solve)
+    result = trim.figures("folder", "header", "netlist", 10e-6, top="sqrt_extractor", site=follower_loop.SCHEMATIC)
+    assert calls == [("trim", points.Point(1.0), 48), ("trim_upper", points.Point(2.0), 16)]
+    assert result["offset_step_ua"] == pytest.approx(0.098)
+    assert result["i4_code0_ua"] == pytest.approx(20.0)
+    assert trim.figures("folder", "header", "netlist", 10e-6, gain=False, top="sqrt_extractor", site=follower_loop.SCHEMATIC)
+    assert calls[-1] == ("trim", points.Point(1.0), 32)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss (open:miss:point_precision): from the start at gain code 8, "
+                                       "gain code 6 at vin = 2.0 V stops 8.7 nA short of its own start's solution")
+def test_a_point_agrees_with_its_own_start(schematic, monkeypatch):
+    folder, netlist = schematic
+    run = folder / "precision"
+    run.mkdir()
+    header = run / "header.spice"
+    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
+    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(run))
+    point = points.Point(2.0, tgain=6)
+    shared = points.solve(run, header, netlist, "shared", [point, points.Point(2.0, tgain=15)], start=points.Point(2.0))
+    own = points.solve(run, header, netlist, "own", [point], start=point)
+    assert shared[0].iout == pytest.approx(own[0].iout, abs=1e-9)

@@ -119,8 +119,8 @@ def measure_ac(folder, header, netlist, top, site):
 
 
 def main():
-    top, site = loop.bench_site()
-    return run_bench("ac", lambda folder, header, netlist: measure_ac(folder, header, netlist, top, site))
+    return run_bench("ac", lambda folder, header, netlist: measure_ac(folder, header, netlist,
+                                                                    *loop.bench_site(netlist)))
 
 
 if __name__ == "__main__":

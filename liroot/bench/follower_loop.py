@@ -58,12 +58,12 @@ FALSE_POINT = 0.1
 
 FIXTURE = """\
 Xdut {ports} {top}
-Vdd VDD 0 dc {{vdd}} ac {vdd_ac}
+Vdd VDD 0 dc {vdd} ac {vdd_ac}
 Vss VSS 0 0
 Vin VIN 0 dc {vin} ac {vin_ac}
 Vout IOUT VSS {v_iout}
 Vsense ISENSE VSS {v_isense}
-Iref VDD IREF {{iref}}
+Iref VDD IREF {iref}
 {codes}
 """
 
@@ -90,9 +90,14 @@ def code_pins(tos=TOS_CODE, tgain=TGAIN_CODE):
     return "\n".join(lines)
 
 
-def fixture(top, vin, vin_ac=0, vdd_ac=0, codes=None):
-    return FIXTURE.format(ports=" ".join(PORTS), top=top, vin=vin, vin_ac=vin_ac, vdd_ac=vdd_ac,
-                          v_iout=V_IOUT, v_isense=V_ISENSE, codes=code_pins() if codes is None else codes)
+def fixture(top, vin, vin_ac=0, vdd_ac=0, codes=None, ramp=None):
+    """The bench around the extractor; with ramp, VDD and IREF rise from 0 over ramp seconds."""
+    vdd, iref = "{vdd}", "{iref}"
+    if ramp is not None:
+        vdd, iref = (f"0 pwl(0 0 {ramp:g} {value})" for value in (vdd, iref))
+    return FIXTURE.format(ports=" ".join(PORTS), top=top, vin=vin, vin_ac=vin_ac, vdd_ac=vdd_ac, vdd=vdd,
+                          iref=iref, v_iout=V_IOUT, v_isense=V_ISENSE,
+                          codes=code_pins() if codes is None else codes)
 
 
 def sweep_command():
@@ -100,15 +105,37 @@ def sweep_command():
     return f"ac dec {points} {start:g} {stop:g}"
 
 
-def bench_site():
-    """The site of the netlist signoff hands over, or the one named by LIROOT_FOLLOWER_SITE (scope,net,path)."""
+def bench_site(netlist):
+    """Top and site of node A in the netlist signoff hands over, or those named by LIROOT_FOLLOWER_SITE
+    (top,scope,net,path) for a netlist whose top is not the extractor."""
     text = os.environ.get("LIROOT_FOLLOWER_SITE")
     if not text:
-        return TOP, EXTRACTED
+        return TOP, netlist_site(Path(netlist).read_text())
     fields = text.split(",")
     if len(fields) != 4 or not all(fields):
         raise SimulationError(f"LIROOT_FOLLOWER_SITE must be top,scope,net,path, not {text!r}")
     return fields[0], Site(*fields[1:])
+
+
+def netlist_site(text):
+    """EXTRACTED where the extractor's subckt carries the follower's nets flat, SCHEMATIC where it places
+    the follower as Xfollower."""
+    lines = _joined(text.splitlines())
+    start = next((k for k, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{TOP}\s", line + " ", re.IGNORECASE)), None)
+    if start is None:
+        raise measure.MeasureError(f"the netlist has no subckt {TOP}")
+    body = []
+    for line in lines[start + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            break
+        body.append(line.split())
+    flat = EXTRACTED.net.lower()
+    if any(flat in (field.lower() for field in fields[1:]) for fields in body if fields):
+        return EXTRACTED
+    if any(fields[0].lower() == "xfollower" and fields[-1].lower() == SCHEMATIC.scope for fields in body if fields):
+        return SCHEMATIC
+    raise measure.MeasureError(f"subckt {TOP} holds neither the net {EXTRACTED.net} nor an instance Xfollower")
 
 
 def _joined(lines):

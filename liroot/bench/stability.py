@@ -114,8 +114,8 @@ def measure_loop(folder, header, netlist, top, site):
 
 
 def main():
-    top, site = loop.bench_site()
-    return run_bench("stability", lambda folder, header, netlist: measure_loop(folder, header, netlist, top, site))
+    return run_bench("stability", lambda folder, header, netlist: measure_loop(folder, header, netlist,
+                                                                    *loop.bench_site(netlist)))
 
 
 if __name__ == "__main__":
