@@ -621,3 +621,85 @@ were found while the trims were designed, each with the run named.
        parameters' keys and values.
      - ``tests/test_magic.py`` (the same pair of devices gets two cells, and
        a repeated device shares one), and drc of the extractor
+
+Operating points
+================
+
+Findings 19 and 23 of the plan's third review concern how the extractor's
+benches solve their points. The other rows were found while the way of
+solving was built (Operating points of the extractor), each with the run
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Codes were to change with ``alterparam`` and ``reset``, which read
+       and expand the input again.
+     - 47 code changes a sample cost 47 expansions of about 3 s, about
+       2 CPU-minutes a sample (from the plan, not reproduced here).
+     - high
+     - Every bench of the extractor sets its codes with ``alter`` on two
+       code sources inside one process, and no deck calls ``reset``.
+     - ``tests/test_trim_bench.py`` (the deck alters both code sources at
+       every point), the benches' CPU times (Operating points of the
+       extractor), and ``open:calibration`` for the cal bench
+   * - Node A on vin cannot tell a wrong point, since the offset code does
+       not move node A.
+     - In tt sample 25 the old bench's points had node A on vin and iout up
+       to 0.24 uA off, so ``offset_trim_step_mc`` read 0.355 uA (main at
+       7e85446, ``signoff run signoff/sqrt_extractor.toml``).
+     - high
+     - A point counts only as a plain Newton solution from a start that was
+       itself re-solved by plain Newton to the same iout within 1 nA. A
+       start whose op lands on a false solution is replaced by a power-up
+       transient, and a point that no start solves stops the bench.
+     - ``tests/test_points.py`` (a false start, a re-solve 1.5 nA off, a
+       point that does not converge, a garbled and a missing point), the
+       power-up transient of sample 25 (``characterisation/trim_transient.py``
+       and its test), and ``offset_trim_step_mc`` in 40 samples
+   * - Every point of the extractor's benches was solved from ngspice's
+       initial guess.
+     - One ``op`` of the extracted extractor took 512 Newton iterations with
+       gmin stepping, and a DC sweep did the same at every point, even at
+       points where the swept source changed nothing. Two cascoded nfet
+       diodes (3/16 under 4/4) fed 4.9 uA together need gmin stepping on
+       their own, and one fed 4.9 uA converges in 8 iterations.
+     - high
+     - The benches start from the block's own solution, written as
+       ``.nodeset``, and each later point converges by plain Newton in 8 to
+       83 iterations. No node of the block lacks a DC path, so nothing in
+       the design changed.
+     - The iteration table (Operating points of the extractor) and
+       ``tests/test_points.py``
+   * - With ngspice's reltol of 1e-3 a point reached from a start at another
+       input or gain code can stop a few nA short.
+     - At tt the step into offset code 16, reached from a start at 2.0 V,
+       read 99.18 nA and the next one 96.95 nA against 98.06 nA for every
+       other step, and gain code 6 at 2.0 V reads 8.73 nA above the same
+       point solved from a start of its own.
+     - medium
+     - The offset codes start at their own input, 1 V, and every step at tt
+       is then 98.05 to 98.08 nA. A reltol of 3e-4 or 1e-4 tightens the
+       points, but the start of tt sample 21 then needs 938 iterations to be
+       solved again, so the gain points keep the miss, which is listed.
+     - ``offset_least_step`` and ``offset_least_step_mc`` (at least
+       0.09 uA), the power-up transient of sample 25, and
+       ``tests/test_trim_bench.py::test_a_point_agrees_with_its_own_start``
+       under ``open:miss:point_precision``
+   * - A stale nodeset on the gain DAC's switches stops Newton at another
+       gain code.
+     - From a start at gain code 8, every op at gain code 0 or 15 went to
+       gmin stepping (745, 483, 742 and 407 iterations), while offset codes
+       converged in 25 to 36.
+     - medium
+     - Nodes that the gain codes 0 and 15 move by more than 0.5 V are left
+       out of the nodesets. Leaving out the decoder's nodes as well keeps
+       even the start from converging again, so offset codes keep them.
+     - ``tests/test_points.py`` (the extremes and the nodes left out), and
+       ``trim`` at the five corners with every point from the shared start

@@ -90,9 +90,10 @@ Every figure below is from ``signoff run signoff/sqrt_extractor.toml`` on the
 extracted netlist with both trims, offset code 16 and gain code 8, with IREF
 from the corner parameter ``iref``. The benches
 ``dc``, ``supply`` and ``compliance`` take one operating point for each input,
-and because the kit's res_xhigh_po can lead ngspice to a false solution, a point
-counts only where node A follows vin within 0.1 V, trying the follower's four
-solver settings in turn.
+each solved by plain Newton from a start of the block's own solution at
+vin = 2.5 V (Operating points of the extractor). One run of ``dc`` or
+``supply`` now takes about 12 s of CPU against 41 to 46 s before, and
+``compliance`` 7 s against 10 s.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +114,11 @@ solver settings in turn.
      - 8.82
    * - supply_current (uA)
      - at most 250
-     - 205.5
+     - 205.4
      - 189.3
-     - 191.3
-     - 225.8
-     - 226.1
+     - 191.4
+     - 225.9
+     - 226.0
    * - phase_margin (degrees)
      - at least 60
      - 72.8
@@ -127,10 +128,10 @@ solver settings in turn.
      - 67.9
    * - ideal_trim_error (%)
      - at most 1.5
-     - 0.27
+     - 0.28
      - 0.39
      - 0.32
-     - 0.38
+     - 0.36
      - 0.43
    * - psrr (dB, stretch)
      - none
@@ -141,10 +142,10 @@ solver settings in turn.
      - 33.2
    * - output_compliance (%, stretch)
      - none
-     - 3.05
+     - 3.06
      - 3.04
      - 2.85
-     - 3.53
+     - 3.54
      - 3.40
    * - extractor_untrimmed_error (%, stretch)
      - none
@@ -166,7 +167,7 @@ branches with IQ = 28 x IREF / 57 = 4.91 uA at gain code 8, plus IREF,
 ``lsb_ref``'s 18.33 uA (IREF / 6 in its LSB feed's diode and output and in its
 bias feed's diode, 10 uA into the bias block and IREF / 3 into the gain DAC),
 the bias block's own 9.75 uA, the OTA's 15 uA and I5's fixed 1.5 uA:
-205.6 uA by hand against 205.5 uA in the extracted run. The output at 2.5 V
+205.6 uA by hand against 205.4 uA in the extracted run. The output at 2.5 V
 is sqrt(i_in * I4)/2 less I5's fixed part plus 16 offset units,
 15.67 - 1.5 + 1.57 = 15.74 uA by hand, which the test holds within 3 %. The
 stability and ac benches have their own checks (Follower).

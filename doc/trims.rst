@@ -152,33 +152,30 @@ The trim bench
 Bench ``trim`` runs the extracted extractor at vin = 1 V and IOUT = 3.0 V.
 Behavioural bit sources drive TOS and TGAIN from two code sources, and each
 code gets an operating point of its own (``alter`` and ``op``), all in one
-ngspice process on one mismatch sample. It prints ``offset_step_ua`` (largest
-change between adjacent codes), ``offset_range_ua`` (half the change from code
-0 to 31), the least step, the mean LSB and the chain's error against
-IREF / 102. At the corners it also runs the 16 gain codes at vin = 0.5 V and
-2.0 V with offset code 16 and prints I4 at codes 0 and 15 and the largest and
-least step. I4 comes from the slope of iout against sqrt(i_in), with
-i_in = 12 ISENSE, since iout = sqrt(I4 i_in)/2 + const, so it is the I4 the
-transfer sees. Mismatch samples skip the gain codes, which would double the
-bench's time and feed no row of theirs.
+ngspice process on one mismatch sample, solved from a start of the block's
+own solution at vin = 1 V (Operating points of the extractor). It prints
+``offset_step_ua`` (largest change between adjacent codes),
+``offset_range_ua`` (half the change from code 0 to 31), the least step, the
+mean LSB and the chain's error against IREF / 102. At the corners it also
+runs the 16 gain codes at vin = 0.5 V and 2.0 V with offset code 16 and
+prints I4 at codes 0 and 15 and the largest and least step. The points at
+2.0 V have a start of their own at that input, since a step up of 1 V from
+the first start does not converge. I4 comes from the slope of iout against
+sqrt(i_in), with i_in = 12 ISENSE, since iout = sqrt(I4 i_in)/2 + const, so it
+is the I4 the transfer sees. Mismatch samples skip the gain codes, which
+would double the bench's time and feed no row of theirs.
 
-A point counts only on the block's working solution, with node A within
-0.1 V of vin and iout within 40 uA. Points that miss either are run again
-with the follower's next solver setting, and the bench stops with an error
-when a point has no working solution under any of them. The kit's
-res_xhigh_po squares a voltage in its body expression, which overflows when a
-Newton step lands far outside the rails, and ngspice prints an error for the
-step it then rejects. ``liroot.measure.simulator_errors`` passes that one
-message when it names the resistor's body source.
+The kit's res_xhigh_po squares a voltage in its body expression, which
+overflows when a Newton step lands far outside the rails, and ngspice prints
+an error for the step it then rejects (for ``^``, or for ``-`` as inf - inf).
+``liroot.measure.simulator_errors`` passes that one message when it names the
+resistor's body source.
 
-We first swept the code source with one DC analysis, which carries each
-solution on to the next code and was about four times faster on the
-schematic. On the extracted extractor with mismatch it stepped into false
-points where several bits turn at once: node A at 7.07 V in sample 25, and
-iout at -53 uA with node A on vin in another run of the same sample
-(``signoff sim signoff/sqrt_extractor.toml trim``, 40 samples). The bench now
-takes 70 s a sample and 104 s at a corner, measured outside signoff on the
-same netlist.
+The bench first swept the code source with one DC analysis, then gave every
+code a fresh op with four solver settings in turn. Both stepped into false
+points in sample 25, and the second one took 70 s a sample and 116 s at tt.
+From a start the bench now takes 17 s a sample and 38 s at tt with the gain
+codes (the CPU table of Operating points of the extractor).
 
 On the schematic at tt (``tests/test_trim_bench.py``) the step is 0.0981 uA
 and the range 1.520 uA. One unit's current from the DAC's own operating point
@@ -269,7 +266,7 @@ code 16 and gain code 8 where a code is held.
      - at most 0.1
      - 0.0981
      - 0.0974
-     - 0.0987
+     - 0.0986
      - 0.0985
      - 0.0977
    * - offset_trim_range (uA)
@@ -281,18 +278,18 @@ code 16 and gain code 8 where a code is held.
      - 1.5135
    * - offset_least_step (uA)
      - at least 0.09
-     - 0.0980
-     - 0.0973
-     - 0.0985
+     - 0.0981
+     - 0.0974
+     - 0.0986
      - 0.0984
-     - 0.0975
+     - 0.0976
    * - lsb_chain_error (%)
      - none
-     - 0.021
-     - -0.179
+     - 0.022
+     - -0.180
      - 0.073
-     - -0.080
-     - 0.096
+     - -0.079
+     - 0.095
 
 .. list-table:: Gain DAC at the corners
    :header-rows: 1
@@ -306,66 +303,54 @@ code 16 and gain code 8 where a code is held.
      - ff_5v5
    * - gain_dac_low (uA)
      - none
-     - 13.96
+     - 13.97
      - 13.79
-     - 13.83
+     - 13.84
      - 14.28
-     - 14.08
+     - 14.09
    * - gain_dac_high (uA)
      - none
      - 23.14
      - 22.95
-     - 22.99
+     - 23.00
      - 23.54
-     - 23.18
+     - 23.19
    * - gain_dac_step (uA)
      - none
-     - 0.628
-     - 0.626
-     - 0.626
-     - 0.635
-     - 0.623
+     - 0.662
+     - 0.660
+     - 0.661
+     - 0.669
+     - 0.657
    * - gain_dac_least_step (uA)
      - at least 0.2
-     - 0.598
-     - 0.596
-     - 0.597
-     - 0.603
-     - 0.592
+     - 0.560
+     - 0.559
+     - 0.559
+     - 0.565
+     - 0.554
 
 I4 at tt runs 0.5 % under the unit ratios at code 0 (14.04 uA) and 5.8 %
 under at code 15 (24.56 uA), where the quadratic cell leaves the square law and the
 slope reads low.
 
-In the 40 mismatch samples at tt, 39 give a largest step of 0.0980 to
-0.0996 uA (mean 0.0989, sigma 0.0004 uA) and a half range of 1.5083 to
-1.5313 uA (mean 1.5200). The chain's error in those samples has a sigma of
-0.358 %, against 0.307 % in the chain's own run, which leaves out the DAC's
-switches and its cascode.
+The largest and least gain steps carry up to about 0.04 uA of the solver's
+precision: I4 comes from the difference of two points 1.5 V apart, and a
+point reached from a start at another gain code can stop a few nA short
+(Operating points of the extractor, section Precision). Before, with a fresh
+op at every point, they read 0.628 and 0.598 uA at tt.
 
-Sample 25 is the exception, and its solution is in doubt. Under the kit's
-start-up (``ngbehavior=hsa``, which signoff sets) its first solver setting
-puts node A at 7.07 V at every code. The second (``noopiter gminsteps=0``)
-keeps node A on vin but gives steps that alternate in sign, +0.355 uA from
-code 7 to 8 and -0.164 uA from 8 to 9, which 31 separate units in a monotonic
-decoding cannot. The run without ``hsa`` gave 0.0974 to 0.0995 uA, but it
-parses the kit's models another way (every current of the sample moved by
-about 0.5 uA), so it does not stand in for the sample. We tried these
-settings on that sample, each keeping node A at 7.07 V or giving steps of
-either sign: ``.option noopiter``, ``.option noopiter gminsteps=0
-srcsteps=40`` and ``srcsteps=200``, ``.option rshunt=1e12``, ``.option
-itl1=1000``, and ``.nodeset`` of node A at vin. With ``.option noopiter
-gminsteps=0`` and tolerances a hundred times tighter (reltol 1e-5) the steps
-were 0.096 to 0.099 uA but for 0.028, 0.019 and 0.042 uA into codes 8, 16
-and 24, where a row's full line turns on, and node A went to -2.39 V at
-codes 21 and 27. Every setting that keeps node A on vin puts its odd steps
-at those row changes. In that setting we printed every node at codes 7, 8
-and 9. The decoder's lines, the switches' nodes and the stacks of the units
-are as designed (one more unit on at each code, each stack's nodes the same
-to 0.1 mV), and no other node of the block moves by more than 10 uV, yet
-iout rises by 0.028 uA from 7 to 8 and by 0.161 uA from 8 to 9. The figure
-does not agree with the solution's own nodes, so we take it as the solver's
-and not the circuit's. The row ``offset_trim_step_mc`` stays open
-with that sample's 0.355 uA, and our own row on the least step in every
-sample is printed without a limit (``offset_least_step_mc``), because a
-pending row cannot hold a row of our own.
+In the 40 mismatch samples at tt the largest step is 0.0980 to 0.0996 uA
+(mean 0.0989, sigma 0.0004 uA), the least step 0.0964 to 0.0981 uA and the
+half range 1.5083 to 1.5313 uA (mean 1.5201). The chain's error in those
+samples has a sigma of 0.354 %, against 0.307 % in the chain's own run, which
+leaves out the DAC's switches and its cascode.
+
+Sample 25 gives a largest step of 0.0988 uA and a least one of 0.0975 uA.
+Its old figure of 0.355 uA was the solver's, as we had taken it to be. A fresh
+op of that sample lands on R's false solution (node A at 7.07 V), and the
+old bench's second solver setting stood ngspice's pseudo-transient point in
+for it, which had not settled. The bench now starts that sample from a
+power-up transient, and its points agree with a power-up transient of codes 6
+to 10 within 0.043 nA (Operating points of the extractor). Samples 16 and 22
+needed a second start for some codes, and every other sample one.
