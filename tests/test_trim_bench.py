@@ -191,15 +191,20 @@ def test_an_extractor_without_trim_pins_stops_the_bench(tmp_path, monkeypatch):
         points.write_deck(tmp_path, tmp_path / "h", tmp_path / "n", "trim", "sqrt_extractor", "op")
 
 
+def tt_run(folder, monkeypatch):
+    """A run folder with signoff's tt header and start-up file, for benches run in this process."""
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    return folder, header
+
+
 def test_step_and_range_against_the_unit_current(schematic, monkeypatch):
     # the bench's figures in this process, with signoff's tt header
     folder, netlist = schematic
-    run = folder / "run"
-    run.mkdir()
-    header = run / "header.spice"
-    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(run))
+    run, header = tt_run(folder / "run", monkeypatch)
     site = follower_loop.Site("follower", "A", "xdut.xfollower")
     figures = trim.figures(run, header, netlist, 10e-6, top="sqrt_extractor", site=site)
     unit = unit_current(folder, netlist)
@@ -251,12 +256,7 @@ def test_the_upper_gain_points_have_a_start_of_their_own(monkeypatch):
                                        "gain code 6 at vin = 2.0 V stops 8.7 nA short of its own start's solution")
 def test_a_point_agrees_with_its_own_start(schematic, monkeypatch):
     folder, netlist = schematic
-    run = folder / "precision"
-    run.mkdir()
-    header = run / "header.spice"
-    header.write_text(TT_HEADER.format(kit_root=os.environ["PDK_ROOT"]))
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(run))
+    run, header = tt_run(folder / "precision", monkeypatch)
     point = points.Point(2.0, tgain=6)
     shared = points.solve(run, header, netlist, "shared", [point, points.Point(2.0, tgain=15)], start=points.Point(2.0))
     own = points.solve(run, header, netlist, "own", [point], start=point)
