@@ -2,14 +2,25 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIG = signoff/sqrt_extractor.toml
 
-.PHONY: all layouts schematics check-layout unit signoff test clean
+# what the layouts and netlists are built from: the generators and the characterisation they size from
+SOURCES := $(shell find liroot characterisation -name '*.py' -o -name '*.toml')
+LAYOUTS = $(BUILD)/layouts.done
 
-all: layouts signoff
+.PHONY: all setup layouts schematics check-layout unit signoff test clean
 
-# layouts, schematics and their manifests under $(BUILD)
-layouts:
+all: setup layouts signoff
+
+# the pinned Python packages that the project imports, from the one list that .ci/run uses too
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# layouts, schematics and their manifests under $(BUILD), built again only when a source is newer
+layouts: $(LAYOUTS)
+
+$(LAYOUTS): $(SOURCES)
 	$(PYTHON) -m liroot.build $(BUILD)
 	$(PYTHON) -m liroot.layout.picture $(BUILD) >/dev/null
+	touch $@
 
 # copy the built schematics over the committed ones after a sizing change
 schematics: layouts
@@ -26,7 +37,7 @@ signoff: layouts
 
 # each stage prints its wall time
 test:
-	@for stage in unit check-layout signoff; do \
+	@for stage in setup unit check-layout signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "== $$stage took $$(( $$(date +%s) - start )) s"; \

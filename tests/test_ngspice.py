@@ -3,6 +3,7 @@ import stat
 import pytest
 
 from liroot import measure
+from liroot.bench import ngspice
 from liroot.bench.ngspice import SimulationError, run_bench, simulate
 
 
@@ -70,4 +71,29 @@ def test_bench_prints_figures_or_fails(tmp_path, monkeypatch, capsys):
     def broken(*paths):
         raise measure.MeasureError("the table is missing")
     assert run_bench("sqcore", broken) == 1
-    assert capsys.readouterr().err == "sqcore: the table is missing\n"
+    assert capsys.readouterr().err.splitlines()[0] == "sqcore: the table is missing"
+
+
+def test_the_log_ends_with_the_runs_and_their_cpu(tmp_path, monkeypatch, capsys):
+    """One real ngspice run of a divider: the ledger counts it and its CPU time, which is never negative."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(ngspice, "LEDGER", {"runs": 0, "points": 0, "ngspice_s": 0.0})
+
+    def divider(folder, header, netlist):
+        path = folder / "divider.sp"
+        path.write_text("divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b) > table.txt\n"
+                        ".endc\n.end\n")
+        text = simulate(path, "table.txt").read_text()
+        ngspice.count_points(1)
+        return {"vb": float(text.split("=")[-1])}
+
+    assert run_bench("divider", divider) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "vb = 1.0000\n"
+    line = captured.err.strip()
+    assert line.startswith("divider: 1 ngspice runs, 1 operating points, ")
+    assert float(line.split(", ")[2].split(" s ")[0]) >= 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liroot import measure
 from liroot.bench import follower_loop as loop
-from liroot.bench.ngspice import SimulationError, simulate
+from liroot.bench.ngspice import SimulationError, count_points, simulate
 
 # Every op in ngspice-45 starts from its initial guess, and so does every point of a DC sweep. From that
 # guess plain Newton does not converge on this block (cascoded diodes fed by current sources), so each
@@ -335,6 +335,7 @@ class Solver:
             body = points_body([start, *points], self.site, self.table(f"{label}_{kind}"))
             table = self.run(f"{label}_{kind}", body, nodesets=sorted(held.items()))
             resolved, *solutions = read_table(table.read_text() if table.is_file() else "", 1 + len(points))
+            count_points(1 + len(points))
             why = flaw(start, resolved)
             if why is None and abs(resolved.iout - at_start.iout) > RESOLVE_TOLERANCE:
                 why = (f"iout moved by {abs(resolved.iout - at_start.iout) * 1e9:.2f} nA "

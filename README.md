@@ -39,8 +39,8 @@ is not met and everything not built yet is a row of `signoff/pending`.
 
 ## Tools
 
-The project needs Magic, Netgen, KLayout (with its Python module), ngspice, GNU make, Python 3.11
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+The project needs Magic, Netgen, KLayout, ngspice, GNU make, Python 3.11 with pip, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
 that judges what the project builds. Only a run of `signoff` whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is an open row of
 `signoff/pending`.
@@ -49,10 +49,18 @@ that judges what the project builds. Only a run of `signoff` whose last line rea
 
 On a fresh machine, from the repository root:
 
-    make         # builds every layout and netlist from source, then signoff run signoff/sqrt_extractor.toml
-    make test    # unit tests, layout checks and the same sign-off
+    make         # installs the pinned Python packages, builds every layout and netlist from source,
+                 # then signoff run signoff/sqrt_extractor.toml
+    make test    # the same set-up, unit tests, layout checks and the same sign-off
+
+The Python packages the project imports (NumPy, KLayout's module, pytest) are pinned in
+`requirements.txt`; `make setup`, the first step of both commands, installs that list with pip
+into the Python that runs it, and `.ci/run` relies on it.
 
 `make check-layout` runs the checks that extraction cannot make (guard rings closed and tied to
 their nets by metal and vias) on every built cell, and fails on a missing or garbled manifest.
 `make schematics` copies the built schematics over the committed ones after a sizing change.
-`.ci/run` installs what the project uses and runs `make test`.
+Layouts are built again only when a file under `liroot/` or `characterisation/` is newer than
+the last build. `.ci/run` checks the tools, makes a Python environment without pytest and runs
+`make test` in it, so every CI run shows that the set-up step installs what the faults check
+needs. The simulation budget and the CI times are in doc/benches.rst.
