@@ -703,3 +703,33 @@ named.
        even the start from converging again, so offset codes keep them.
      - ``tests/test_points.py`` (the extremes and the nodes left out), and
        ``trim`` at the five corners with every point from the shared start
+
+The simulation budget
+=====================
+
+Finding 20 of the plan's third review concerns how long CI takes. The budget
+and its measured shares are in Benches and the simulation budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The budget was set by CPU-minutes per part, not by processes and
+       points.
+     - At 3.2 s for a fresh point, the 40 samples of ``dc``, ``trim`` and
+       ``cal`` alone would need about 250 CPU-minutes. On main at 7e85446
+       ``.ci/run`` on 2 cores had not finished after 82 minutes (from the
+       issue's run, not reproduced here).
+     - high
+     - Every point after a bench's start is solved by plain Newton from the
+       block's own solution (Operating points of the extractor), about
+       0.2 s a point and 2.5 s a process. The budget is a table of
+       processes and points per bench, and every bench's log ends with its
+       ngspice processes, points and CPU seconds, which the table sums.
+     - CI on 2 cores at 5fb3f6c, 1,108 s (Benches and the simulation
+       budget, section CI times), and ``tests/test_ngspice.py`` for the log line
