@@ -12,6 +12,7 @@ CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
 GOOD_TABLE = (CASES / "points_table_good.txt").read_text()
 OP_RAW = (CASES / "points_op_raw.txt").read_text()
+SELF_FOUND = (CASES / "self_found_netlist.spice").read_text()
 NODE_A = follower_loop.EXTRACTED.vector()
 # the gain switch node follows the gain code's lowest bit, so only the gain extremes move it
 NAMES = ["v(vin)", "v(iout)", "v(tos0)", NODE_A, "v(xdut.xfollower_tail)", "v(xdut.xgain_ntg0)",
@@ -126,6 +127,7 @@ def bench(tmp_path, monkeypatch):
     def make(**options):
         spice = Spice(**options)
         monkeypatch.setattr(points, "simulate", spice)
+        (tmp_path / "netlist.spice").write_text(SELF_FOUND)
         solver = points.Solver(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", "t",
                                top="sqrt_extractor", site=follower_loop.EXTRACTED)
         return spice, solver
@@ -419,3 +421,34 @@ def test_a_start_given_replaces_the_greatest_input(tmp_path, bench):
     solver.solve(SETTINGS, start=Point(1.0))
     start = (tmp_path / "t_round0_op_start.sp").read_text()
     assert re.findall(r"alter vin dc = (\S+)", start) == ["1.0"] * 3
+
+
+# nodes left out of the nodesets
+
+def test_inner_nodes_of_stacks_and_kit_devices_are_left_out():
+    inner, devices = points.self_found_nodes(SELF_FOUND, "sqrt_extractor")
+    assert inner == {"xdut.s1", "xdut.s2"}
+    assert "xdut.x15." in devices and "xdut.x1." in devices and "xdut.x1" not in devices
+
+
+def test_a_start_holds_no_nodeset_on_a_left_out_node(tmp_path, bench):
+    spice, solver = bench()
+    solver.self_found()
+    solver._self_found = ({"xdut.xfollower_tail"}, ("xdut.x12.",))
+    solver.solve([Point(0.5)])
+    assert nodesets(tmp_path / "t_round0_op.sp") == {"xdut.xfollower_a", "xdut.xgain_ntg0"}
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace(".ends sqrt_extractor", ""),
+                                  lambda text: text.replace(".subckt sqrt_extractor", ".subckt other"),
+                                  lambda text: ""])
+def test_a_netlist_without_the_whole_subckt_fails(edit):
+    with pytest.raises(measure.MeasureError):
+        points.self_found_nodes(edit(SELF_FOUND), "sqrt_extractor")
+
+
+def test_a_missing_netlist_fails(tmp_path, bench):
+    spice, solver = bench()
+    (tmp_path / "netlist.spice").unlink()
+    with pytest.raises(measure.MeasureError, match="netlist.spice"):
+        solver.solve([Point(0.5)])

@@ -71,6 +71,65 @@ def simulate(deck, table_name):
     return table
 
 
+class Interactive:
+    """One ngspice process on a deck, kept open so that Python can choose each batch of commands from the
+    tables of the last: ngspice reads the deck and the models once, and every batch reuses them."""
+
+    def __init__(self, deck):
+        self.deck, self.folder, self.log = deck, deck.parent, deck.with_suffix(".log")
+        self.output, self.batches = [], 0
+        self.before = _children_cpu()
+        LEDGER["runs"] += 1
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace")
+
+    def run(self, lines, table_name):
+        """Path of the table that lines must write, once ngspice has run them all."""
+        table = self.folder / table_name
+        table.unlink(missing_ok=True)
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SimulationError(f"ngspice ended before batch {self.batches}; see {self.log}") from None
+        output = []
+        # the prompt echoes each command, so the marker counts only as a line of its own
+        while (line := self.process.stdout.readline()) and line.strip() != marker:
+            output.append(line)
+        self.output += output
+        if not line:
+            self.close()
+            raise SimulationError(f"ngspice ended in batch {self.batches}; see {self.log}")
+        if errors := measure.simulator_errors("".join(output)):
+            self.close()
+            raise SimulationError(f"ngspice reported: {errors[0]}; see {self.log}")
+        return table
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.output += self.process.stdout.readlines()
+        self.process.wait()
+        LEDGER["ngspice_s"] += _children_cpu() - self.before
+        self.log.write_text("".join(self.output))
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        if self.process.returncode is None:
+            self.close()
+
+
 def run_bench(name, measure_figures):
     """Exit code of a command bench: measure_figures(folder, header, netlist) gives {figure: value}, printed."""
     try:

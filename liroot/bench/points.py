@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liroot import measure
 from liroot.bench import follower_loop as loop
-from liroot.bench.ngspice import SimulationError, count_points, simulate
+from liroot.bench.ngspice import Interactive, SimulationError, count_points, simulate
 
 # Every op in ngspice-45 starts from its initial guess, and so does every point of a DC sweep. From that
 # guess plain Newton does not converge on this block (cascoded diodes fed by current sources), so each
@@ -25,6 +25,9 @@ IOUT_BOUND = 40e-6
 # converging at another gain code. The offset decoder's stale levels do no harm, and leaving its nodes
 # out keeps even the start from converging again, so offset codes use every node.
 CODE_SET = 0.5
+# the kit's devices in a netlist, and its transistors among them
+KIT_DEVICE = "sky130_fd_pr__"
+FET = re.compile(r"__[np]fet_")
 # points that fail from a start are solved from one of their own, for at most this many starts in all
 ROUNDS = 4
 POWER_UP = 10e-6
@@ -63,7 +66,9 @@ alter vout dc = {vout}
 alter vtcode dc = {tos}
 alter vgcode dc = {tgain}"""
 
-# print keeps numdgt digits where echo keeps six, which is 0.1 nA at 10 uA
+# print keeps numdgt digits where echo keeps six, which is 0.1 nA at 10 uA. Every op adds a plot of
+# every vector of the circuit, and each op after it runs slower for every plot kept: the start and the
+# first batch of a calibration, 87 points, took 28.8 s of CPU with their plots kept and 21.7 s without
 POINT = """\
 op
 rusage totiter >> {table}
@@ -72,7 +77,8 @@ let node_a = {node}
 let iout = -i(vout)
 let idd = -i(vdd)
 let isense = i(vsense)
-print node_a iout idd isense >> {table}"""
+print node_a iout idd isense >> {table}
+destroy all"""
 
 TOTAL = re.compile(r"^Total iterations = (\d+)$")
 HEAD = re.compile(r"^point (\d+)$")
@@ -250,6 +256,52 @@ def node_voltages(values):
     return found
 
 
+def subckt_body(text, top):
+    """[[field]] of the element lines of subckt top, continuation lines joined, and its ports."""
+    lines = loop._joined(text.splitlines())
+    start = next((k for k, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(top)}\s", line + " ", re.IGNORECASE)), None)
+    if start is None:
+        raise measure.MeasureError(f"the netlist has no subckt {top}")
+    ports = {field.lower() for field in lines[start].split()[2:] if "=" not in field}
+    body = []
+    for line in lines[start + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            return body, ports
+        if line.strip() and not line.lstrip().startswith(("*", ".")):
+            body.append(line.lower().split())
+    raise measure.MeasureError(f"subckt {top} has no .ends")
+
+
+def self_found_nodes(text, top, scope="xdut"):
+    """Vector names of the nodes of subckt top, placed as scope, that Newton finds without a nodeset: the
+    inner node of a series stack (exactly two transistor channels of one gate and one model, with nothing
+    else on the node but capacitors) and every node inside an instance of a kit device.
+
+    A nodeset costs ngspice, at every iteration of an op that holds the nodesets, a search of the matrix
+    for every node of the circuit (ZeroNoncurRow in its CKTload), so an op of the extracted extractor
+    with all 363 of its nodesets spends more time there than in the devices."""
+    body, ports = subckt_body(text, top)
+    channels, others, devices = {}, set(), set()
+    for fields in body:
+        if fields[0].startswith("c"):
+            continue
+        model = next((field for field in fields[1:] if field.startswith(KIT_DEVICE)), None)
+        nodes = fields[1:fields.index(model)] if model else [field for field in fields[1:] if "=" not in field]
+        if model:
+            devices.add(fields[0])
+        if model and FET.search(model) and len(nodes) == 4:
+            drain, gate, source, bulk = nodes
+            for node in (drain, source):
+                channels.setdefault(node, []).append((gate, model))
+            others.update((gate, bulk))
+        else:
+            others.update(nodes)
+    inner = {node for node, ends in channels.items()
+             if len(ends) == 2 and ends[0] == ends[1] and node not in others and node not in ports}
+    return {f"{scope}.{node}" for node in inner}, tuple(f"{scope}.{device}." for device in devices)
+
+
 def code_set(reference, others, tolerance=CODE_SET):
     """Nodes that move by more than tolerance between the reference solution and any of the others."""
     moved = set()
@@ -274,6 +326,7 @@ class Solver:
             top, site = loop.bench_site(netlist)
         self.top, self.site = top, site
         self.processes = 0
+        self._self_found = None
 
     def run(self, label, body, nodesets=(), schedule=None):
         """Path of the points table of deck label, after ngspice ran it."""
@@ -310,9 +363,21 @@ class Solver:
         # a false solution at an extreme code would mark every node, so it marks none
         marks = [node_voltages(each) for extreme, each in zip(others, values[1:])
                  if flaw(extreme, self.own_values(each), limit=float("inf")) is None]
-        reference = node_voltages(values[0])
+        inner, device_scopes = self.self_found()
+        reference = {node: value for node, value in node_voltages(values[0]).items()
+                     if node not in inner and not node.startswith(device_scopes)}
         moved = code_set(reference, marks)
         return {node: value for node, value in reference.items() if node not in moved}, solution, None
+
+    def self_found(self):
+        """The nodes that the starts leave out of their nodesets: see self_found_nodes."""
+        if self._self_found is None:
+            try:
+                text = Path(self.netlist).read_text()
+            except OSError as error:
+                raise measure.MeasureError(f"{self.netlist}: {error.strerror}") from None
+            self._self_found = self_found_nodes(text, self.top)
+        return self._self_found
 
     def own_values(self, values):
         """The start's own point, from the values a raw file holds."""
@@ -346,6 +411,32 @@ class Solver:
         raise SimulationError(f"no start holds at vin = {start.vin:g} V, IOUT = {start.vout:g} V, offset code "
                               f"{start.tos}, gain code {start.tgain}: {'; '.join(reasons)}")
 
+    def session(self, label, start, probe=()):
+        """A Session whose ngspice process holds the nodesets of a start at start, once the process has
+        solved the start again as from_start does. probe lists points of the kind that the session will
+        solve, so that the start leaves out the nodes of the gain codes where they change."""
+        reasons = []
+        for power_up in (False, True):
+            kind = "transient" if power_up else "op"
+            held, at_start, why = self.start(f"{label}_{kind}_start", start, extremes(start, probe), power_up)
+            if why is not None:
+                reasons.append(f"{kind} start: {why}")
+                continue
+            deck = write_deck(self.folder, self.header, self.netlist, f"{self.name}_{label}_{kind}", self.top, "",
+                              nodesets=sorted(held.items()))
+            self.processes += 1
+            session = Session(self, Interactive(deck), f"{label}_{kind}")
+            resolved, = session.batch([start])
+            why = flaw(start, resolved)
+            if why is None and abs(resolved.iout - at_start.iout) > RESOLVE_TOLERANCE:
+                why = (f"iout moved by {abs(resolved.iout - at_start.iout) * 1e9:.2f} nA "
+                       f"in the re-solve, more than {RESOLVE_TOLERANCE * 1e9:g} nA")
+            if why is None:
+                return session
+            session.close()
+            reasons.append(f"{kind} start: {why}")
+        raise SimulationError(f"no start holds at {describe(start)}: {'; '.join(reasons)}")
+
     def solve(self, points, start=None):
         """[Solution] of every point, or SimulationError naming the first that no start solves.
 
@@ -377,6 +468,42 @@ class Solver:
             raise SimulationError(f"{len(pending)} points fail after {ROUNDS} starts, the first at "
                                   f"{describe(points[index])}: {failed[index]}")
         return [solved[index] for index in range(len(points))]
+
+
+class Session:
+    """Batches of points in one open ngspice process, each point by plain Newton from the start's nodesets.
+    A point that fails there is solved by the solver from starts of its own, in processes of their own."""
+
+    def __init__(self, solver, process, label):
+        self.solver, self.process, self.label, self.batches = solver, process, label, 0
+
+    def batch(self, points):
+        """[Solution] of each point as this process solved it, flaws and all."""
+        table = self.solver.table(f"{self.label}_batch{self.batches}")
+        self.batches += 1
+        path = self.process.run(points_body(points, self.solver.site, table).splitlines(), table)
+        found = read_table(path.read_text() if path.is_file() else "", len(points))
+        count_points(len(points))
+        return found
+
+    def solve(self, points):
+        """[Solution] of every point, or SimulationError from the solver for one that no start solves."""
+        points = list(points)
+        found = self.batch(points) if points else []
+        failed = [index for index, (point, solution) in enumerate(zip(points, found)) if flaw(point, solution)]
+        if failed:
+            for index, solution in zip(failed, self.solver.solve([points[index] for index in failed])):
+                found[index] = solution
+        return found
+
+    def close(self):
+        return self.process.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.process.__exit__(*failure)
 
 
 def describe(point):
