@@ -16,8 +16,9 @@ INPUTS = extractor.input_range()
 # the two calibration inputs, and the input at which the offset codes are read
 LOW, HIGH = INPUTS[0], INPUTS[-1]
 OFFSET_INPUT = 1.0
-# the gain code and its neighbours are compared on every other input of the range
-CHOICE_INPUTS = INPUTS[::2]
+# the gain code and its neighbours are compared on every third input of the range, 0.3 V apart, which
+# holds both ends; the figures come from every input
+CHOICE_INPUTS = INPUTS[::3]
 # the offset row's limit, and what the chosen code keeps of it for the offset codes' own spread
 OFFSET_ROW = 0.2e-6
 OFFSET_MARGIN = 0.02e-6
@@ -121,17 +122,16 @@ def figures(vins, iout):
 
 
 def first_points():
-    """The untrimmed sweep, the other gain codes at LOW and HIGH and the other offset codes at
-    OFFSET_INPUT, each at the middle code of the other DAC."""
-    found = [Point(vin) for vin in INPUTS]
-    found += [Point(vin, tgain=code) for vin in (LOW, HIGH) for code in range(TGAIN_CODES) if code != loop.TGAIN_CODE]
-    found += [Point(OFFSET_INPUT, tos=code) for code in range(TOS_CODES) if code != loop.TOS_CODE]
+    """Every gain code at LOW and HIGH, and every offset code at OFFSET_INPUT, each at the middle code of
+    the other DAC."""
+    found = [Point(vin, tgain=code) for vin in (LOW, HIGH) for code in range(TGAIN_CODES)]
+    found += [Point(OFFSET_INPUT, tos=code) for code in range(TOS_CODES)]
     return found
 
 
 def calibrate(folder, header, netlist, top=None, site=None):
-    """Result of the calibration of the sample that header sets: its figures after trim, the codes, and
-    the untrimmed sweep's figures, from one start process and one process of points."""
+    """Result of the calibration of the sample that header sets: its figures after trim and the codes,
+    from one start process and one process of points."""
     solver = Solver(folder, header, netlist, "cal", top, site)
     first = first_points()
     with solver.session("session", Point(HIGH), first) as session:
@@ -141,7 +141,6 @@ def calibrate(folder, header, netlist, top=None, site=None):
         def at(vin, tos=loop.TOS_CODE, tgain=loop.TGAIN_CODE):
             return iout[Point(vin, tos=tos, tgain=tgain)]
 
-        untrimmed = [at(vin) for vin in INPUTS]
         slope = slopes([at(LOW, tgain=code) for code in range(TGAIN_CODES)],
                        [at(HIGH, tgain=code) for code in range(TGAIN_CODES)])
         predicted, note = predict_gain(slope)
@@ -164,8 +163,6 @@ def calibrate(folder, header, netlist, top=None, site=None):
         trimmed = [solution.iout for solution in session.solve(final)]
 
     result = figures(INPUTS, trimmed)
-    result |= {"tgain_code": tgain, "tos_code": tos, "tgain_predicted": predicted}
-    untrimmed = np.array(untrimmed)
-    result |= {"untrimmed_error_pct": float(np.max(np.abs(errors(INPUTS, untrimmed)))) / sizing.FULL_SCALE * 100,
-               "ideal_trim_error_pct": measure.chord_error_pct(np.sqrt(INPUTS), untrimmed, sizing.FULL_SCALE)}
+    result |= {"tgain_code": tgain, "tos_code": tos, "tgain_predicted": predicted,
+               "ideal_trim_error_pct": measure.chord_error_pct(np.sqrt(INPUTS), np.array(trimmed), sizing.FULL_SCALE)}
     return Result(result, trimmed, notes)

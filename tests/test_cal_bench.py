@@ -87,6 +87,16 @@ def test_figures_of_the_sample_against_the_model(calibrated):
                                                         rel=1e-9)
 
 
+def test_ideal_trim_error_of_the_sample_against_a_hand_line(calibrated):
+    """The line through the final sweep's two ends, drawn here point by point, against the bench's figure."""
+    result = calibrated[0][2]
+    ends = (calibrate.INPUTS[0] ** 0.5, result.trimmed[0]), (calibrate.INPUTS[-1] ** 0.5, result.trimmed[-1])
+    slope = (ends[1][1] - ends[0][1]) / (ends[1][0] - ends[0][0])
+    worst = max(abs(iout - ends[0][1] - slope * (vin ** 0.5 - ends[0][0]))
+                for vin, iout in zip(calibrate.INPUTS, result.trimmed))
+    assert result.figures["ideal_trim_error_pct"] == pytest.approx(worst / model.full_scale() * 100, rel=1e-9)
+
+
 @pytest.mark.parametrize("vin", [calibrate.LOW, calibrate.HIGH])
 def test_chosen_codes_against_a_power_up_transient(calibrated, netlist, vin):
     folder, header, result = calibrated[0]

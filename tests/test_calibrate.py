@@ -170,6 +170,6 @@ def test_a_final_sweep_with_a_value_missing_fails():
 
 def test_first_points_hold_every_code_once():
     first = calibrate.first_points()
-    assert len(first) == len(set(first)) == 25 + 30 + 31
+    assert len(first) == len(set(first)) == 2 * 16 + 32
     assert {point.tgain for point in first} == set(range(16))
     assert {point.tos for point in first} == set(range(32))
