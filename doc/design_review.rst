@@ -733,3 +733,78 @@ and its measured shares are in Benches and the simulation budget.
        ngspice processes, points and CPU seconds, which the table sums.
      - CI on 2 cores at 5fb3f6c, 1,108 s (Benches and the simulation
        budget, section CI times), and ``tests/test_ngspice.py`` for the log line
+
+The calibration
+===============
+
+Finding 19 of the plan's third review concerns how the calibration changes
+its codes, and finding 3 of the first review how it behaves past the ends of
+its DACs. The faults ``no_i5`` and ``m13_one_third_transfer`` plant the two
+cases of finding 3. Their figures are from the faults stage of ``make
+test`` at the tree committed as 1959ce4: signoff plants each patch in a
+copy, builds it (``make schematics``, which lays out again), extracts it and
+runs ``cal`` at the five corners for the row that the fault must fail. The
+cost row is from the experiments and the run named in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The calibration changed codes with ``alterparam`` and ``reset``,
+       which read and expand the input again.
+     - 47 code changes a sample would cost 47 expansions of about 3 s (from
+       the plan, not reproduced here).
+     - high
+     - The calibration runs two ngspice processes a sample, the start and
+       one open process in pipe mode that takes its three batches of
+       points as Python chooses them, every code set by ``alter``.
+     - ``tests/test_cal_bench.py`` (two processes a calibration, no
+       ``reset`` or ``alterparam`` in its decks or its commands), and the
+       ``cal`` line of Benches and the simulation budget
+   * - I5 dropped: the plan put the needed offset code at 66.5.
+     - Not reproduced in this design. I5 is 15.5 LSBs and the offset DAC
+       spans 31, so without I5 the calibration asks for about 2 LSBs below
+       code 0 and holds the code at 0. The residual offset then reads
+       0.251 uA at ss_5v5 and 0.203 uA at ss_4v5 against the row's 0.2 uA,
+       and 0.042 to 0.131 uA at the other corners. The transfer error holds
+       (0.64 to 1.28 %).
+     - medium
+     - The fault is caught by ``offset`` at the slow corners only, by
+       0.051 uA and 0.003 uA. Nothing in the design is changed for it: the
+       DAC's range is set by the offset rows, not by this fault.
+     - the fault ``no_i5`` (``spec:offset``)
+   * - M13 at 4 units against 12: the plan put the needed gain code at
+       -12.5.
+     - In this design the slopes predict gain codes 26.6 to 34.4, past
+       the other end, so the code is held at 15. The transfer error
+       reads 20.1 % (ff_4v5) to 28.0 % (ss_4v5) against 2.5 %, and the
+       offset 0.253 to 0.392 uA.
+     - high
+     - Codes past an end are held there and printed, and the figures judge
+       them, so the fault fails its row and never crashes the bench.
+     - the fault ``m13_one_third_transfer`` (``spec:transfer_error``), and
+       the limits of each DAC in ``tests/test_calibrate.py``
+   * - A point of the extracted extractor cost about 0.34 s of CPU, where
+       its Newton iterations take a few milliseconds each.
+     - A calibration of tt sample 4 took 86.0 s of ngspice CPU for 134
+       points and two processes (this tree before the fix, one core, the
+       machine otherwise idle).
+     - medium
+     - ``perf`` put most of an op in ngspice's clearing of the nodesets'
+       rows, which searches the matrix for every node once per nodeset and
+       iteration, and each op ran slower for every plot the process kept.
+       The starts leave out the nodes that Newton finds by itself (237 of
+       363) and each point destroys its plot. The same calibration took
+       32.2 s beside one other run, with the same iterations at every
+       point and the same codes and figures. The smaller set is weaker in
+       one place: offset code 1 of ``trim`` sample 28 no longer converges
+       from the shared start and is solved from a start of its own.
+     - ``tests/test_points.py`` (the nodes left out, and a netlist without
+       its subckt failing), Operating points of the extractor (section
+       Iterations and time), and the ``cal`` rows of Benches and the
+       simulation budget

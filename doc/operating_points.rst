@@ -63,8 +63,12 @@ by more than 0.3 V does not. Where the op lands off the working solution
 takes its place: VDD and IREF rise from 0 over 10 us and the circuit settles
 until 30 us.
 
-The points process holds every node voltage of the start as a ``.nodeset``,
-apart from the nodes that the fixture drives. Where the points change the
+The points process holds node voltages of the start as ``.nodeset``, apart
+from the nodes that the fixture drives and those that Newton finds by
+itself: the inner nodes of series stacks (a node that joins exactly two
+transistor channels of one gate and one model, with nothing else on it but
+wire capacitance, and is no port) and the nodes inside the kit's devices
+(R's strips). Where the points change the
 gain code, the start process also solves gain codes 0 and 15, and the nodes
 those move by more than 0.5 V (the gain DAC's inverter outputs and switch
 nodes) are left out. A stale level there, held against its inverter, keeps
@@ -129,13 +133,32 @@ of this change, at the five corners and in 40 samples:
      - 8 to 83 each, and one point in the whole run over 100, which a
        second start solved
 
-A point costs about 0.3 s, most of it in the nodeset phase of the op, and a
-process about 2 s to read and expand the netlist. The benches ``stability``
+A nodeset is dear. At every iteration of an op that still holds the
+nodesets, ngspice clears each nodeset's row by searching the matrix once for
+every node of the circuit (``ZeroNoncurRow`` in its ``CKTload``), and
+``perf`` put that loop at about 60 % of an op on the extracted extractor with
+all of the start's 363 nodesets. The rule above leaves out 237 of them: the
+long-channel stacks of the offset DAC's units, of the LSB reference and of
+one bias device, and R's inner nodes. It keeps the offset DAC's switch
+nodes and the decoder's, whose loss costs iterations. In tt mismatch sample
+4 (seed 4), on the extracted netlist of this change, 21 ops over three code
+pairs and six offset codes took the same iterations at every point with 126
+nodesets as with 363, iout agreed within 1e-5 nA, and the CPU time of an op
+fell from 0.38 s to 0.21 s. The smaller set is not as strong everywhere:
+in the 40 samples of ``trim`` in the 2-core CI run of 1959ce4, offset code 1
+of sample 28 took 582 iterations from the shared start, where the whole set
+had solved it at 5fb3f6c, and the solver solved it from a start of its own,
+two more processes. Each op also adds a plot of every vector, and
+each later op of the process runs slower for every plot kept, so a points
+deck destroys its plots after each point: the start and the first batch of a
+calibration, 87 points, took 28.8 s with the plots kept and 21.7 s without. A process
+costs about 1.8 s to read and expand the netlist. The benches ``stability``
 and ``ac`` keep one fresh op a process before their small-signal sweeps,
 tried with the follower's solver settings in turn until node A follows vin,
-since a start of their own would add a process and save nothing. Leaving the offset DAC's
-unit and switch nodes and R's inner nodes out of the nodesets (175 of 371)
-sent every point back to gmin stepping.
+since a start of their own would add a process and save nothing. An earlier try
+that left the offset DAC's switch nodes out as well as its unit nodes and
+R's inner nodes (175 of 371) sent every point back to gmin stepping; so did
+leaving out the follower's six nodes alone.
 
 CPU time of one bench run (user and system, ``python3 -m liroot.bench.NAME``
 with signoff's environment and start-up file, on the extracted netlist of
