@@ -338,14 +338,20 @@ CI times
      - 2,041 s
      - unit 201 s, check-layout 72 s, signoff 1,757 s (DRC 46 s, PEX 138 s,
        LVS 138 s, spec 1,363 s, faults 393 s)
+   * - 9d6af21
+     - 8
+     - 808 s
+     - unit 181 s, check-layout 75 s, signoff 542 s (DRC 40 s, PEX 11 s,
+       LVS 11 s, spec 321 s, faults 220 s); the documents of 1959ce4
 
 Every run is the two-core CI script (``ci-on-two-cores``): a clean clone of
 main, an empty HOME, and ``.ci/run`` pinned to cores 0 and 1, or 0 to 7. The
 2-core run of 5fb3f6c shared the machine with ``make test`` on the other six
 cores for its first 11 minutes, which makes its time an upper figure, and the
 8-core run shared it with other runs on up to three cores for part of its
-time. The 2-core runs of 99d8523 and 1959ce4 had the machine to themselves,
-apart from a copy of the bench logs every 20 s on core 7 during the second.
+time. The 2-core runs of 99d8523 and 1959ce4 and the 8-core run of 9d6af21
+had the machine to themselves, apart from a copy of the bench logs every
+20 s on core 7 during the run of 1959ce4.
 Signoff prints a time for DRC, LVS and extraction, but runs them beside
 the benches, so the time of its whole stage is about that of the spec and the
 faults.
