@@ -120,22 +120,30 @@ def bench_site(netlist):
 def netlist_site(text):
     """EXTRACTED where the extractor's subckt carries the follower's nets flat, SCHEMATIC where it places
     the follower as Xfollower."""
+    body, _ = subckt_body(text, TOP)
+    flat = EXTRACTED.net.lower()
+    if any(flat in fields[1:] for fields in body):
+        return EXTRACTED
+    if any(fields[0] == "xfollower" and fields[-1] == SCHEMATIC.scope for fields in body):
+        return SCHEMATIC
+    raise measure.MeasureError(f"subckt {TOP} holds neither the net {EXTRACTED.net} nor an instance Xfollower")
+
+
+def subckt_body(text, top):
+    """([[field]] of the element lines of subckt top, lowercase, continuation lines joined, {port})."""
     lines = _joined(text.splitlines())
     start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{TOP}\s", line + " ", re.IGNORECASE)), None)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(top)}\s", line + " ", re.IGNORECASE)), None)
     if start is None:
-        raise measure.MeasureError(f"the netlist has no subckt {TOP}")
+        raise measure.MeasureError(f"the netlist has no subckt {top}")
+    ports = {field.lower() for field in lines[start].split()[2:] if "=" not in field}
     body = []
     for line in lines[start + 1:]:
         if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
-            break
-        body.append(line.split())
-    flat = EXTRACTED.net.lower()
-    if any(flat in (field.lower() for field in fields[1:]) for fields in body if fields):
-        return EXTRACTED
-    if any(fields[0].lower() == "xfollower" and fields[-1].lower() == SCHEMATIC.scope for fields in body if fields):
-        return SCHEMATIC
-    raise measure.MeasureError(f"subckt {TOP} holds neither the net {EXTRACTED.net} nor an instance Xfollower")
+            return body, ports
+        if line.strip() and not line.lstrip().startswith(("*", ".")):
+            body.append(line.lower().split())
+    raise measure.MeasureError(f"subckt {top} has no .ends")
 
 
 def _joined(lines):

@@ -256,23 +256,6 @@ def node_voltages(values):
     return found
 
 
-def subckt_body(text, top):
-    """[[field]] of the element lines of subckt top, continuation lines joined, and its ports."""
-    lines = loop._joined(text.splitlines())
-    start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(top)}\s", line + " ", re.IGNORECASE)), None)
-    if start is None:
-        raise measure.MeasureError(f"the netlist has no subckt {top}")
-    ports = {field.lower() for field in lines[start].split()[2:] if "=" not in field}
-    body = []
-    for line in lines[start + 1:]:
-        if re.match(r"\s*\.ends\b", line, re.IGNORECASE):
-            return body, ports
-        if line.strip() and not line.lstrip().startswith(("*", ".")):
-            body.append(line.lower().split())
-    raise measure.MeasureError(f"subckt {top} has no .ends")
-
-
 def self_found_nodes(text, top, scope="xdut"):
     """Vector names of the nodes of subckt top, placed as scope, that Newton finds without a nodeset: the
     inner node of a series stack (exactly two transistor channels of one gate and one model, with nothing
@@ -281,7 +264,7 @@ def self_found_nodes(text, top, scope="xdut"):
     A nodeset costs ngspice, at every iteration of an op that holds the nodesets, a search of the matrix
     for every node of the circuit (ZeroNoncurRow in its CKTload), so an op of the extracted extractor
     with all 363 of its nodesets spends more time there than in the devices."""
-    body, ports = subckt_body(text, top)
+    body, ports = loop.subckt_body(text, top)
     channels, others, devices = {}, set(), set()
     for fields in body:
         if fields[0].startswith("c"):
@@ -390,50 +373,44 @@ class Solver:
     def from_start(self, label, start, points):
         """Solutions of the points from a start at start: a fresh op first, a power-up transient where
         the op's solution does not hold. The first op of the points run re-solves the start itself."""
-        reasons = []
-        for power_up in (False, True):
-            kind = "transient" if power_up else "op"
-            held, at_start, why = self.start(f"{label}_{kind}_start", start, extremes(start, points), power_up)
-            if why is not None:
-                reasons.append(f"{kind} start: {why}")
-                continue
+        def run(kind, held):
             body = points_body([start, *points], self.site, self.table(f"{label}_{kind}"))
             table = self.run(f"{label}_{kind}", body, nodesets=sorted(held.items()))
             resolved, *solutions = read_table(table.read_text() if table.is_file() else "", 1 + len(points))
             count_points(1 + len(points))
-            why = flaw(start, resolved)
-            if why is None and abs(resolved.iout - at_start.iout) > RESOLVE_TOLERANCE:
-                why = (f"iout moved by {abs(resolved.iout - at_start.iout) * 1e9:.2f} nA "
-                       f"in the re-solve, more than {RESOLVE_TOLERANCE * 1e9:g} nA")
-            if why is None:
-                return solutions
-            reasons.append(f"{kind} start: {why}")
-        raise SimulationError(f"no start holds at vin = {start.vin:g} V, IOUT = {start.vout:g} V, offset code "
-                              f"{start.tos}, gain code {start.tgain}: {'; '.join(reasons)}")
+            return resolved, solutions, lambda: None
+        return self.held_start(label, start, points, run)
 
     def session(self, label, start, probe=()):
         """A Session whose ngspice process holds the nodesets of a start at start, once the process has
         solved the start again as from_start does. probe lists points of the kind that the session will
         solve, so that the start leaves out the nodes of the gain codes where they change."""
-        reasons = []
-        for power_up in (False, True):
-            kind = "transient" if power_up else "op"
-            held, at_start, why = self.start(f"{label}_{kind}_start", start, extremes(start, probe), power_up)
-            if why is not None:
-                reasons.append(f"{kind} start: {why}")
-                continue
+        def open_process(kind, held):
             deck = write_deck(self.folder, self.header, self.netlist, f"{self.name}_{label}_{kind}", self.top, "",
                               nodesets=sorted(held.items()))
             self.processes += 1
             session = Session(self, Interactive(deck), f"{label}_{kind}")
             resolved, = session.batch([start])
-            why = flaw(start, resolved)
-            if why is None and abs(resolved.iout - at_start.iout) > RESOLVE_TOLERANCE:
-                why = (f"iout moved by {abs(resolved.iout - at_start.iout) * 1e9:.2f} nA "
-                       f"in the re-solve, more than {RESOLVE_TOLERANCE * 1e9:g} nA")
+            return resolved, session, session.close
+        return self.held_start(label, start, probe, open_process)
+
+    def held_start(self, label, start, points, attempt):
+        """What attempt(kind, nodesets) gives with the start solved again, from the first start that holds:
+        a fresh op, then a power-up transient. attempt returns (the start solved again, result, discard),
+        and the start holds where that re-solve is flawless and lands within RESOLVE_TOLERANCE of it."""
+        reasons = []
+        for power_up in (False, True):
+            kind = "transient" if power_up else "op"
+            held, at_start, why = self.start(f"{label}_{kind}_start", start, extremes(start, points), power_up)
             if why is None:
-                return session
-            session.close()
+                resolved, result, discard = attempt(kind, held)
+                why = flaw(start, resolved)
+                if why is None and abs(resolved.iout - at_start.iout) > RESOLVE_TOLERANCE:
+                    why = (f"iout moved by {abs(resolved.iout - at_start.iout) * 1e9:.2f} nA "
+                           f"in the re-solve, more than {RESOLVE_TOLERANCE * 1e9:g} nA")
+                if why is None:
+                    return result
+                discard()
             reasons.append(f"{kind} start: {why}")
         raise SimulationError(f"no start holds at {describe(start)}: {'; '.join(reasons)}")
 
