@@ -270,9 +270,13 @@ Not met
 
 * I5's fixed part is 1.05 % under 15.5 LSB (1.50 against 1.516 uA at 10 uA),
   from the unit ratios.
-* The temperature crossings (``--at temp=T``) keep the transfer error between
-  0.20 and 0.64 %, but at 125 C (tt and ff) the least saturation margin is
-  -0.16 V, on MNS's cascode. The three gate
+* The temperature crossings (``--at temp=T``) keep
+  ``biased_core_transfer_error`` (the core on the bias block, with an ideal
+  input current and without R) between 0.20 and 0.64 %. The whole
+  extractor's error over temperature is not measured yet, because runs away
+  from 27 C hold R at its 27 C value (``open:miss:resistor_tempco``), and
+  R's temperature coefficient moves K and i_in directly. At 125 C (tt and
+  ff) the least saturation margin is -0.16 V, on MNS's cascode. The three gate
   voltages are diodes at large overdrive, so they rise with temperature
   (VCN by about 80 mV from 27 C to 125 C) where sqrt_core needs them to fall.
   At ff_4v5 and 125 C no VCN at all holds MNS and its cascode in saturation

@@ -621,6 +621,12 @@ were found while the trims were designed, each with the run named.
        parameters' keys and values.
      - ``tests/test_magic.py`` (the same pair of devices gets two cells, and
        a repeated device shares one), and drc of the extractor
+   * - Trims gave the IREF pin as about 2.9 V.
+     - It sits at 3.61 to 3.76 V, so a generator sized for 2.9 V can leave
+       saturation at 4.5 V.
+     - medium
+     - Both Ports tables give the pin's voltage.
+     - ``cal``'s final sweeps, 38324e6
 
 Operating points
 ================

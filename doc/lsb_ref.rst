@@ -24,7 +24,10 @@ IREF / 3 from IG.
    * - Port
      - Function
    * - IREF
-     - 10 uA pushed in from the chip's bias generator, the drain and gate of DC
+     - 10 uA pushed in from the chip's bias generator, the drain and gate of
+       DC. In the extractor the pin sits at 3.61 to 3.76 V at the five
+       corners, which leaves the generator 0.75 to 0.88 V at 4.5 V
+       (Square-root extractor, whole, section Ports)
    * - GD
      - the LSB feed, IREF / 6 sourced by CP into the offset DAC's diode
    * - IB

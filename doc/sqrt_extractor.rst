@@ -27,7 +27,11 @@ the quadratic cell, Trims).
    * - IOUT
      - output, sinks iout; the benches hold it at 3.0 V
    * - IREF
-     - 10 uA reference pushed into the block
+     - 10 uA reference pushed into the block. The pin sits at 3.61 V
+       (ff_5v5) to 3.76 V (ss_5v5), at every input and nearly the same at
+       4.5 V and 5.5 V, so at 4.5 V it leaves the chip's bias generator
+       0.75 V (ss_4v5) to 0.88 V (ff_4v5). The offset LSB follows IREF, so
+       the generator must hold its current there.
    * - ISENSE
      - i_in/12 sourced by one M6 unit, for the modulator's zero-input rule;
        the benches hold it at 1.5 V
@@ -37,6 +41,10 @@ the quadratic cell, Trims).
      - gain code, 5 V logic; the benches use 8 where they do not trim
    * - VDD, VSS
      - 4.5 V to 5.5 V supply, substrate
+
+The IREF figures are V(IREF) in the final sweep of bench ``cal`` at the
+chosen codes, at the five corners (``signoff run signoff/sqrt_extractor.toml
+--only spec`` on 38324e6 with a print of V(IREF) added to each point).
 
 Layout
 ======

@@ -105,9 +105,9 @@ Offset DAC
 
 The 31 code units sink from IOUT. Each reaches the shared node S through its
 switches, and one nfet cascode of 4/4 joins S to IOUT with its gate on the
-IREF node (DC over D1, about 2.9 V), so S sits near 2 V and every unit's drain
-stays well above the 1.0 V that the unit needs. An off unit's drain floats
-down to VSS and its current stops.
+IREF node (DC over D1, 3.61 to 3.76 V at the corners), so S sits near 2 V
+and every unit's drain stays well above the 1.0 V that the unit needs. An
+off unit's drain floats down to VSS and its current stops.
 
 Unit k = 8r + c is on when k < TOS. Its switches are three nfets of 0.42/0.5
 in its current path: one on the line of its own row (row full) in parallel
